@@ -1,0 +1,1 @@
+"""arrpipe: measurement, encoding and bench code of the pipelined converter."""
