@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIG := signoff/arrpipe.toml
+RTL := rtl/arrpipe_qgen.sv
+
+.PHONY: all rtl test signoff check tran64 sizing clean
+
+all: rtl
+
+rtl: build/rtl/arrpipe_qgen.vvp
+
+build/rtl/arrpipe_qgen.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG) -j $$(nproc)
+
+# main job: 64 conversions at the typical corner, SNDR and spectrum
+tran64: rtl
+	mkdir -p build
+	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONFIG) tran64 --corner typical
+
+check: test signoff
+	@cat signoff/pending
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/switch.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+"""Deck parts and the ngspice run shared by the converter benches."""
+
+import os
+import pathlib
+import resource
+import subprocess
+
+import numpy as np
+
+from . import levels
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PARENTS = ["stage_cal", "stage", "flash", "arrpipe"]
+EDGE = 100e-12              # CLK and logic edges at the pins
+
+
+class Corner:
+    """The signoff corner a command bench runs at, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"not run by signoff: {missing} is not set") from None
+        seed = environ.get("SIGNOFF_SEED", "")
+        self.seed = int(seed) if seed.strip() else 1
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+
+
+def includes(corner):
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
+    return "\n".join(lines)
+
+
+def supplies(vdd):
+    """Supply and references through their source impedances."""
+    return f"""
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+vvrefp vrefp_source 0 {levels.VREFP}
+rvrefp vrefp_source vrefp 5
+vvrefn vrefn_source 0 {levels.VREFN}
+rvrefn vrefn_source vrefn 5
+vvcm vcm_source 0 {levels.VCM}
+rvcm vcm_source vcm 20
+"""
+
+
+def clock_edges(start, periods, seed, jitter=2e-12, period=levels.PERIOD):
+    """Rising and falling CLK edges with Gaussian jitter (seeded), in time order."""
+    generator = np.random.default_rng(seed)
+    nominal = start + np.arange(2 * periods) * period / 2
+    return nominal + generator.normal(0, jitter, nominal.size)
+
+
+def pwl_clock(name, node, edges, vdd, stop_after=None):
+    """PWL of a clock whose first edge rises; it stays low after its last edge."""
+    points = ["0 0"]
+    level = 0.0
+    for edge in edges:
+        if stop_after is not None and edge > stop_after:
+            break
+        new = vdd if level == 0 else 0.0
+        points.append(f"{edge - EDGE / 2:.6e} {level:g}")
+        points.append(f"{edge + EDGE / 2:.6e} {new:g}")
+        level = new
+    body = "\n+ ".join(points)
+    return f"v{name} {node}_source 0 pwl(\n+ {body})\nr{name} {node}_source {node} 50\n"
+
+
+def pwl_steps(name, node, times, values, rise=EDGE, resistance=50):
+    """PWL of a level that steps at the given times."""
+    points = [f"0 {values[0]:g}"]
+    for time, before, after in zip(times, values[:-1], values[1:]):
+        points.append(f"{time:.6e} {before:g}")
+        points.append(f"{time + rise:.6e} {after:g}")
+    body = "\n+ ".join(points)
+    return f"v{name} {node}_source 0 pwl(\n+ {body})\nr{name} {node}_source {node} {resistance}\n"
+
+
+def run(deck_text, folder, name, timeout=3600):
+    """Run one ngspice deck in batch; fails on an error or a missing output."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {result.returncode}"
+        raise SystemExit(f"{name}: ngspice failed ({detail}); see {log}")
+    return cpu

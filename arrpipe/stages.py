@@ -1,0 +1,117 @@
+"""Stage simulations that give the fragment weights of the calibrated stages."""
+
+import numpy as np
+
+from . import bench, encoder, levels, waves
+
+# stage under test: (fragment cap side um, switch scale, OTA scale, bootstrap width um)
+SIZES = {1: (9.08, 1, 4, 8), 2: (6.40, 0.5, 2, 4), 3: (6.40, 0.5, 2, 4)}
+INPUT_A = 0.06              # V differential, both inside the D = 0 region
+INPUT_B = -0.06
+WARM = 2
+STEP = 11                   # cycle at which the input moves to INPUT_B
+
+
+def schedule():
+    """(q, sel, pol, input) of each cycle."""
+    cycles = [(0, 0, 0, INPUT_A)] * (WARM + 1)
+    cycles += [(1, fragment, 0, INPUT_A) for fragment in range(levels.FRAGMENTS)]
+    cycles += [(1, fragment, 1, INPUT_A) for fragment in range(levels.FRAGMENTS)]
+    cycles += [(0, 0, 0, INPUT_B)] * 2
+    return cycles
+
+
+def load_line(stage):
+    if stage < 3:
+        cap, scale_switch, scale, boot = SIZES[stage + 1]
+        return (f"xload outp outn loadp loadn vrefp vrefn vcm vcmi ib_load d2h d2l 0 0 0 0 "
+                f"p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}")
+    return "xload outp outn loadp loadn vrefp vrefn vcm vcmi ib_load d2h d2l p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage"
+
+
+def deck(corner, stage):
+    cycles = schedule()
+    periods = len(cycles) + 1
+    edges = bench.clock_edges(20e-9, periods, corner.seed, jitter=0)
+    rises = edges[0::2]
+    vdd = corner.vdd
+
+    pins = []
+    for name, column in (("q", 0), ("sel0", 1), ("sel1", 1), ("pol", 2)):
+        values = []
+        for cycle in cycles:
+            value = cycle[column]
+            if name == "sel0":
+                value = value & 1
+            if name == "sel1":
+                value = value >> 1
+            values.append(vdd * value)
+        pins.append(bench.pwl_steps(name, f"{name}_drive", rises[1:len(cycles)], values))
+        pins.append(f"xbuf_{name} {name} {name}_drive vdd 0 sg13g2_buf_1\n")
+    inputs = [cycle[3] for cycle in cycles]
+    change = rises[STEP] - 20e-9
+    cap, scale_switch, scale, boot = SIZES[stage]
+    ib = f"ib{stage}"
+    stop = rises[len(cycles)] + 5e-9
+    return f"""arrpipe stage {stage} weights
+.option num_threads=1
+{bench.includes(corner)}
+{bench.supplies(vdd)}
+* INPUT
+vinp inp_source 0 pwl(0 {levels.VCM + inputs[0] / 2} {change:.6e} {levels.VCM + inputs[0] / 2} {change + 1e-9:.6e} {levels.VCM + INPUT_B / 2})
+rinp inp_source inp 25
+vinn inn_source 0 pwl(0 {levels.VCM - inputs[0] / 2} {change:.6e} {levels.VCM - inputs[0] / 2} {change + 1e-9:.6e} {levels.VCM - INPUT_B / 2})
+rinn inn_source inn 25
+
+* CLOCK AND DITHER PINS
+{bench.pwl_clock("clk", "clk", edges, vdd)}
+vpd pd 0 0
+{"".join(pins)}
+* TIMING AND BIAS
+xphases clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 pdk pdkb vdd 0 phases
+xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
+
+* STAGE AND ITS LOAD
+xdut inp inn outp outn vrefp vrefn vcm vcmi {ib} d1h d1l q sel0 sel1 pol
++ p1 p1b p1e p1eb p2 p2b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}
+{load_line(stage).replace("ib_load", f"ib{stage + 1}")}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(p2e) v(d1h) v(d1l)
+tran 0.5n {stop:.6e}
+wrdata stage.txt v(outp) v(outn) v(p2e) v(d1h) v(d1l)
+.endc
+.end
+"""
+
+
+def measure(columns, vdd):
+    """Gain and fragment shifts from the residues at the end of each amplification."""
+    cycles = schedule()
+    ends = waves.crossings(columns, "v(p2e)", vdd / 2, rising=False)
+    if ends.size < len(cycles):
+        raise ValueError(f"only {ends.size} amplification phases ended, {len(cycles)} needed")
+    residue = waves.sample(columns, "v(outp)", ends - 0.3e-9) - waves.sample(columns, "v(outn)", ends - 0.3e-9)
+    residue = residue[:len(cycles)]
+    level_zero_a = residue[WARM]
+    level_zero_b = residue[STEP + 1]
+    gain = (level_zero_a - level_zero_b) / (INPUT_A - INPUT_B)
+    shift = np.zeros((levels.FRAGMENTS, 2))
+    for index, (q, fragment, pol, _) in enumerate(cycles):
+        if q:
+            shift[fragment, 0 if pol else 1] = level_zero_a - residue[index]
+    return gain, shift
+
+
+def weights(corner, folder):
+    """Weights of stages 1 to 3 from one simulation each; returns weights and CPU seconds."""
+    gains = np.zeros(levels.CALIBRATED)
+    shifts = np.zeros((levels.CALIBRATED, levels.FRAGMENTS, 2))
+    cpu = 0.0
+    for stage in range(1, levels.CALIBRATED + 1):
+        work = folder / f"stage{stage}"
+        cpu += bench.run(deck(corner, stage), work, "stage")
+        gains[stage - 1], shifts[stage - 1] = measure(waves.read(work / "stage.txt"), corner.vdd)
+    return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts, cpu

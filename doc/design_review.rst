@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. A
+second review of the plan and the specification followed. Each finding that held is listed below with
+the fix and the test or run that covers it. Rows whose covering part is not built yet say so, and that
+part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Full scale of 3Vr/4 to make room for the dither gives 768 levels, 0.60 mV rms of quantization noise and 56.1 dB with the other budget items.
+     - serious
+     - Full scale is +-Vr. The dither acts only where D_j = 0, so dithered residues stay within +-3Vr/4.
+     - ``tests/test_encoder.py`` (1024 distinct codes from an ideal dithered pipeline); tran64.sndr_db. model.sndr_db waits for the model.
+   * - 2
+     - q and SEL changed on the CLK edge that ends stage j's amplification, so a fragment moved while stage j+1 still sampled.
+     - serious
+     - The logic changes q, SEL and polarity on the edge that starts stage j's sampling, and mdac_cal latches them (``sg13g2_dlhq_1``, transparent in sampling) when sampling ends.
+     - settle bench (q moves on its edge); tran64 with the logic in d_cosim.
+   * - 3
+     - A one-pole settling budget at beta*GBW = 32 MHz and 55 degrees needs 66 ns to reach 0.4 mV.
+     - serious
+     - beta*GBW >= 50 MHz with PM >= 60 degrees at every corner, slew >= 60 V/us a side.
+     - settle.error_mv and loop.pm_deg at every corner.
+   * - 4
+     - The wake row judged codes at the sampling instant, so wrong codes could pass until 1.5 us.
+     - serious
+     - Codes are judged when they leave the converter, at the sampling edge plus 5 periods.
+     - ``arrpipe/wake.py`` and ``tests/test_wake.py``. The wake bench is not built yet.
+   * - 5
+     - With only D_1 = +-1 dithered, a small echo left both counts at zero, and an overrange input wrapped DOUT.
+     - serious
+     - Dither in the D_j = 0 region, update only when both counts pass 4096, encoder saturates.
+     - Encoder saturation: ``tests/test_encoder.py``. The counts and the logic bench wait for the calibration logic.
+   * - 6
+     - M = 2^16 with a 1/8 step leaves a weight jitter of about 0.9 mV rms at the input.
+     - serious
+     - M = 2^18 and a 1/32 step, both parameters.
+     - Waits for the model and the calibration logic.
+   * - 7
+     - OTA gain budgeted only to +-0.35 V a side leaves 0.81 mV rms of curvature.
+     - serious
+     - At least 52 dB at +-0.4 V a side at the slow corners.
+     - ota_gain bench (52.8 dB at slow_hot, schematic). model.sndr_db waits for the model.
+   * - 8
+     - A CMFB hold of 20 mV over 1 ms at 85 C needs 10 fA against about 150 pA of switch leakage.
+     - serious
+     - While pdk is high (power-down and about 300 ns after release) the OTA outputs are parked at VCM and every CMFB capacitor is driven to its nominal charge, so no charge has to be held (see the design notes on the thick-oxide hold).
+     - wake bench, not built yet.
+   * - 9
+     - The wake reference from late codes of the same run hid a slow recovery.
+     - serious
+     - The settled code is the median of ten codes before power-down.
+     - ``arrpipe/wake.py`` and ``tests/test_wake.py``. The wake bench is not built yet.
+   * - 10
+     - PD reached the phases and the logic only on a CLK edge, so with CLK stopped stale words entered the sums.
+     - serious
+     - PD gates the phases without a clock (phases bench). Release is synchronised to CLK.
+     - phases bench; the logic part waits for the calibration logic.
+   * - 11
+     - The power-down row left out the retained logic (2.3 to 11.7 uA).
+     - serious
+     - pd_current_ua adds the logic leakage from the synthesised cell counts.
+     - Waits for the calibration logic and the wake bench.
+   * - 12
+     - Power-down was released in one CLK phase only.
+     - minor
+     - Two releases, one in each half of CLK.
+     - phases bench; wake bench not built yet.
+   * - 13
+     - A fast supply ramp can start the bias by coupling alone, and start_ns never checked the final current.
+     - minor
+     - A 10 us ramp as well as PD release, and "never" when the final current is off by 10 % or the start-up leg conducts.
+     - bias bench.
+   * - 14
+     - About 160 CPU-minutes of converter runs put CI past 30 minutes.
+     - minor
+     - Converter runs start from an operating point, convert uses 16 conversions, and the CPU time per simulated microsecond is printed.
+     - convert and tran64 print cpu_s_per_us.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Leaving out codes within one fragment weight of the range ends biases the q = 1 mean when a threshold is 40 mV low, and the weight converges 20 mV (13 LSB) off.
+     - serious
+     - The exclusion is dropped. The redundancy keeps dithered residues in range, and the encoder saturates at the ends.
+     - Rule for the calibration logic and the model, both not built yet. Listed in ``signoff/pending``.
+   * - 2
+     - With CLK running in power-down, about 500 flip-flops draw 13 to 100 uA that the row never counts.
+     - serious
+     - The logic clock is gated at its root in power-down by a glitch-free gate, and the remaining switching current joins pd_current_ua.
+     - Rule for the calibration logic and the wake bench, both not built yet.
+   * - 3
+     - Dropping the first 16 words after release from DOUT puts the first good code 1.6 us after release.
+     - serious
+     - The 16 words are left out of the calibration sums only. DOUT continues with its 5-period latency.
+     - Rule for the calibration logic; its bench must show DOUT valid 1 us after release.
+   * - 4
+     - A CMFB that just meets its hold budget drifts about 0.5 V over a 10 ms frame gap, and three refreshes cannot remove it.
+     - serious
+     - Nothing is held: while pdk is high the OTA outputs stay parked at VCM and the CMFB node is tied to vbias, until the bias has settled.
+     - cmfb netlist; wake case from fully leaked hold nodes waits for the wake bench.
+   * - 5
+     - 32-bit sums overflow at M = 2^18 with a DC input, and the M = 2^10 logic bench never shows it.
+     - serious
+     - Sums of at least 35 bits, and a logic test at M = 2^18 or with preloaded sums.
+     - Rule for the calibration logic, not built yet.
+   * - 6
+     - No signal carries the dither polarity D_c to the stages, so a -1 window drives the fragment to the wrong sign.
+     - serious
+     - A polarity pin a calibrated stage (POL[2:0]), latched with q and SEL in mdac_cal.
+     - ``tests/test_encoder.py`` (polarity of the selected fragment); settle bench with both polarities; tran64 with both polarities from the logic.
