@@ -34,7 +34,8 @@ class Corner:
 
 
 def includes(corner):
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    """Models, cells and parents. Converter runs take looser tolerances (see the design notes)."""
+    lines = [f".include {corner.header}", ".option reltol=1e-3 trtol=30", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     return "\n".join(lines)
 
@@ -61,13 +62,11 @@ def clock_edges(start, periods, seed, jitter=2e-12, period=levels.PERIOD):
     return nominal + generator.normal(0, jitter, nominal.size)
 
 
-def pwl_clock(name, node, edges, vdd, stop_after=None):
+def pwl_clock(name, node, edges, vdd):
     """PWL of a clock whose first edge rises; it stays low after its last edge."""
     points = ["0 0"]
     level = 0.0
     for edge in edges:
-        if stop_after is not None and edge > stop_after:
-            break
         new = vdd if level == 0 else 0.0
         points.append(f"{edge - EDGE / 2:.6e} {level:g}")
         points.append(f"{edge + EDGE / 2:.6e} {new:g}")

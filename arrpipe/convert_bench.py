@@ -4,7 +4,7 @@ import numpy as np
 
 from . import bench, converter, fit, levels, stages, supply, waves
 
-WARM = 3
+WARM = 5                    # the phases start about three CLK periods after the operating point
 SAMPLES = 16
 CYCLES = 5
 AMPLITUDE = levels.VR * 10 ** (-0.5 / 20)     # V differential
@@ -20,7 +20,7 @@ def main():
     text = converter.deck(corner, converter.sine_input(AMPLITUDE, frequency), periods, "vpd pd 0 0\n")
     cpu = bench.run(text, corner.folder / "converter", "converter")
     columns = waves.read(corner.folder / "converter" / "converter.txt")
-    record = converter.decode(columns, corner.vdd, WARM, SAMPLES)
+    record = converter.decode(columns, corner.vdd, converter.sample_times(WARM, SAMPLES))
     codes = converter.codes(record, weights)
     reference = AMPLITUDE / levels.LSB * np.sin(2 * np.pi * frequency * record.edges)
     error = fit.best_fit_error(codes, reference)

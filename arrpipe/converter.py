@@ -48,14 +48,15 @@ adrive [{digital}] [{bridged}] pin_bridge
 """
 
 
-def deck(corner, input_lines, periods, pd_lines, extra_save=(), clock_stop=None, stop=None):
+def deck(corner, input_lines, periods, pd_lines, edges=None, stop=None, step_limit=20e-9):
     """Whole converter with the logic, from an operating point."""
-    edges = bench.clock_edges(START, periods, corner.seed)
+    if edges is None:
+        edges = bench.clock_edges(START, periods, corner.seed)
     stop = stop if stop is not None else START + periods * levels.PERIOD + 10e-9
     pins = " ".join(["vdd", "0", "inp", "inn", "vrefp", "vrefn", "vcm", "clk", "pd"]
                     + DITHER_PINS + DECISION_PINS + FLASH_PINS)
     saved = ["v(xadc.p1e)", "v(clk)", "v(pd)"] + [f"v({pin})" for pin in DITHER_PINS + DECISION_PINS + FLASH_PINS]
-    saved += [f"i({source})" for source in SUPPLY_SOURCES] + list(extra_save)
+    saved += [f"i({source})" for source in SUPPLY_SOURCES]
     return f"""arrpipe whole-converter transient
 .option num_threads=1
 {bench.includes(corner)}
@@ -63,7 +64,7 @@ def deck(corner, input_lines, periods, pd_lines, extra_save=(), clock_stop=None,
 * INPUT
 {input_lines}
 * CLOCK AND POWER-DOWN
-{bench.pwl_clock("clk", "clk", edges, corner.vdd, clock_stop)}
+{bench.pwl_clock("clk", "clk", edges, corner.vdd)}
 {pd_lines}
 vrst rst_n_source 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.1n 0 10n 0 10.1n {corner.vdd})
 rrst rst_n_source rst_n 100
@@ -75,7 +76,7 @@ xadc {pins} arrpipe
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
-tran 0.5n {stop:.6e}
+tran 1n {stop:.6e} 0 {step_limit:.3e}
 wrdata converter.txt {" ".join(saved)}
 .endc
 .end
@@ -101,16 +102,17 @@ def decision_time(stage, sample_edge):
     return sample_edge + (stage - 1) * levels.PERIOD / 2 + levels.PERIOD / 4
 
 
-def decode(columns, vdd, first, count):
-    """Stage levels, flash codes and dither state of samples first .. first+count-1."""
+def sample_times(first, count):
+    """CLK falling edges, without jitter, of samples first .. first+count-1 of a steady clock."""
+    return START + (first + np.arange(count)) * levels.PERIOD + levels.PERIOD / 2
+
+
+def decode(columns, vdd, nominal):
+    """Stage levels, flash codes and dither state of the samples taken near the given CLK falling edges."""
+    nominal = np.asarray(nominal, dtype=float)
+    count = nominal.size
     falls = waves.crossings(columns, "v(xadc.p1e)", vdd / 2, rising=False)
-    nominal = START + (first + np.arange(count)) * levels.PERIOD + levels.PERIOD / 2
-    index = np.searchsorted(falls, nominal - levels.PERIOD / 4)
-    if np.any(index >= falls.size):
-        raise ValueError("the run ends before the last sample is taken")
-    edges = falls[index]
-    if np.any(np.abs(edges - nominal) > levels.PERIOD / 8):
-        raise ValueError("a stage-1 sampling edge is missing or far from the CLK edge")
+    edges = waves.nearest(falls, nominal, levels.PERIOD / 8)
 
     d = np.zeros((count, levels.STAGES), dtype=int)
     for stage in range(1, levels.STAGES + 1):

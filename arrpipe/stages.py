@@ -8,8 +8,8 @@ from . import bench, encoder, levels, waves
 SIZES = {1: (9.08, 1, 4, 8), 2: (6.40, 0.5, 2, 4), 3: (6.40, 0.5, 2, 4)}
 INPUT_A = 0.06              # V differential, both inside the D = 0 region
 INPUT_B = -0.06
-WARM = 2
-STEP = 11                   # cycle at which the input moves to INPUT_B
+WARM = 5                    # the phases start about three CLK periods after the operating point
+STEP = WARM + 1 + 2 * levels.FRAGMENTS   # cycle at which the input moves to INPUT_B
 
 
 def schedule():
@@ -53,7 +53,7 @@ def deck(corner, stage):
     cap, scale_switch, scale, boot = SIZES[stage]
     ib = f"ib{stage}"
     stop = rises[len(cycles)] + 5e-9
-    return f"""arrpipe stage {stage} weights
+    text = f"""arrpipe stage {stage} weights
 .option num_threads=1
 {bench.includes(corner)}
 {bench.supplies(vdd)}
@@ -80,27 +80,32 @@ xdut inp inn outp outn vrefp vrefn vcm vcmi {ib} d1h d1l q sel0 sel1 pol
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(p2e) v(d1h) v(d1l)
-tran 0.5n {stop:.6e}
+tran 1n {stop:.6e} 0 20n
 wrdata stage.txt v(outp) v(outn) v(p2e) v(d1h) v(d1l)
 .endc
 .end
 """
+    return text, rises[1:len(cycles) + 1]
 
 
-def measure(columns, vdd):
-    """Gain and fragment shifts from the residues at the end of each amplification."""
+def measure(columns, vdd, ends_nominal):
+    """Gain and fragment shifts from the residues at the end of each amplification.
+
+    ends_nominal: the CLK rising edge that ends each cycle's amplification phase.
+    """
     cycles = schedule()
-    ends = waves.crossings(columns, "v(p2e)", vdd / 2, rising=False)
-    if ends.size < len(cycles):
-        raise ValueError(f"only {ends.size} amplification phases ended, {len(cycles)} needed")
-    residue = waves.sample(columns, "v(outp)", ends - 0.3e-9) - waves.sample(columns, "v(outn)", ends - 0.3e-9)
-    residue = residue[:len(cycles)]
+    falls = waves.crossings(columns, "v(p2e)", vdd / 2, rising=False)
+    # the warm-up cycles may pass before the phases start, so they are not read
+    residue = np.full(len(cycles), np.nan)
+    ends = waves.nearest(falls, ends_nominal[WARM:], 10e-9)
+    residue[WARM:] = (waves.sample(columns, "v(outp)", ends - 0.3e-9)
+                      - waves.sample(columns, "v(outn)", ends - 0.3e-9))
     level_zero_a = residue[WARM]
     level_zero_b = residue[STEP + 1]
     gain = (level_zero_a - level_zero_b) / (INPUT_A - INPUT_B)
     shift = np.zeros((levels.FRAGMENTS, 2))
     for index, (q, fragment, pol, _) in enumerate(cycles):
-        if q:
+        if index >= WARM and q:
             shift[fragment, 0 if pol else 1] = level_zero_a - residue[index]
     return gain, shift
 
@@ -112,6 +117,7 @@ def weights(corner, folder):
     cpu = 0.0
     for stage in range(1, levels.CALIBRATED + 1):
         work = folder / f"stage{stage}"
-        cpu += bench.run(deck(corner, stage), work, "stage")
-        gains[stage - 1], shifts[stage - 1] = measure(waves.read(work / "stage.txt"), corner.vdd)
+        text, ends = deck(corner, stage)
+        cpu += bench.run(text, work, "stage")
+        gains[stage - 1], shifts[stage - 1] = measure(waves.read(work / "stage.txt"), corner.vdd, ends)
     return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts, cpu

@@ -6,7 +6,7 @@ import shutil
 
 from . import bench, converter, levels, spectrum, stages, waves
 
-WARM = 3
+WARM = 5                    # the phases start about three CLK periods after the operating point
 SAMPLES = 64
 CYCLES = 31
 AMPLITUDE = levels.VR * 10 ** (-0.5 / 20)
@@ -22,7 +22,7 @@ def main():
     text = converter.deck(corner, converter.sine_input(AMPLITUDE, frequency), periods, "vpd pd 0 0\n")
     cpu = bench.run(text, corner.folder / "converter", "converter")
     columns = waves.read(corner.folder / "converter" / "converter.txt")
-    record = converter.decode(columns, corner.vdd, WARM, SAMPLES)
+    record = converter.decode(columns, corner.vdd, converter.sample_times(WARM, SAMPLES))
     codes = converter.codes(record, weights)
     sndr, sfdr = spectrum.figures(codes, CYCLES)
 

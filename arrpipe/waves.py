@@ -49,6 +49,20 @@ def crossings(columns, name, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def nearest(edges, times, tolerance):
+    """The edge nearest to each time; fails where none lies within tolerance."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no edge found")
+    index = np.abs(edges[None, :] - times[:, None]).argmin(axis=1)
+    found = edges[index]
+    if np.any(np.abs(found - times) > tolerance):
+        missing = times[np.abs(found - times) > tolerance][0]
+        raise ValueError(f"no edge within {tolerance:g} s of {missing:.4e} s")
+    return found
+
+
 def bits(columns, name, times, vdd):
     """Logic levels at given times; fails on a level between 30 and 70 % of the supply."""
     values = sample(columns, name, times)

@@ -123,7 +123,7 @@ xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi ib2 d2h d2l 0 0 0 0
 
 .control
 save v(o1p) v(o1n) v(p2) v(half) v(d1h) v(d1l)
-tran 0.5n 4825.00n
+tran 1n 4825.00n 0 5n
 meas tran tamp1 when v(p2)=v(half) rise=3
 let tfast1 = tamp1 + 45n
 meas tran fastp1 find v(o1p) at=$&tfast1

@@ -41,3 +41,11 @@ def test_missing_file_and_vector_fail(tmp_path):
         waves.sample(columns, "v(z)", [0.5])
     with pytest.raises(ValueError):
         waves.sample(columns, "v(a)", [2.0])
+
+
+def test_nearest_edge():
+    assert waves.nearest([1.0, 2.0, 3.0], [2.9, 1.2], 0.25).tolist() == [3.0, 1.0]
+    with pytest.raises(ValueError):
+        waves.nearest([1.0, 2.0], [2.6], 0.25)
+    with pytest.raises(ValueError):
+        waves.nearest([], [1.0], 0.25)

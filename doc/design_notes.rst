@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while the first converter was built, with its cause and the fix. Figures
+come from schematic simulations with the kit's models unless stated otherwise.
+
+OTA and CMFB
+------------
+
+- **Loop bench showed a phase margin of -99 degrees.** The feedback capacitor returned each output to
+  the input of the same sign. Each summing node now goes to the opposite input.
+- **CMFB sensing fed back positively.** Driving the first-stage loads, or the tail directly, from the
+  sensed output common mode closes a positive loop through the two stages. Half of the tail is now
+  controlled through an NMOS and a PMOS mirror, which adds the missing inversion.
+- **The common-mode return ratio started near -180 degrees.** The output common mode also reaches the
+  inputs through Cf and the tail's output resistance. The margin is taken as 180 degrees less the
+  wrapped phase at the crossing.
+- **Open-loop gain was 54 dB with the cascoded load in triode** (first-stage output at 0.34 V). The
+  input pair went to L = 0.5 um and the second-stage device to 6/0.35 um, with cascode and load at
+  gm/ID 14 to 16.
+- **A load reference of unequal finger width gave 19 % extra load current.** Mirror devices now use
+  matched fingers.
+- **Gain at +-0.4 V a side was 52.4 dB at slow_hot** because the PMOS output load entered triode near
+  0.97 V. Running the PMOS mirrors at gm/ID 13 gave 52.8 dB.
+- **Thick-oxide hold switches cannot pass VCM.** A thick-oxide transmission gate measures about
+  5e8 ohm um at 0.56 V at slow_cold (``sizing/tables/switch_slow_cold.csv``). The CMFB therefore holds
+  no charge through power-down. While pdk is high the outputs are parked at VCM, the cmfb node is tied
+  to vbias and the refresh capacitors sit on VCM and vbias, so every capacitor is at its nominal charge
+  once the bias has settled, before pdk falls. This also removes the dependence on a hold time.
+
+Comparator and bootstrap
+------------------------
+
+- **Gates floated while the input transmission gates were still on at the decision.** The tail's
+  common-mode kick relaxed through gates of unequal resistance and moved decisions by about 20 mV.
+  The gates are now released on the early phase, and the transmission gates open and the plates are
+  grounded on the sampling phase, so kickback never reaches the input.
+- **The StrongARM fired while bottom and reference plates still moved**, shifting thresholds by 5 to
+  30 mV. A slow firing inverter (L = 0.25 um) and wider plate drivers fixed it.
+- **A PMOS-input StrongARM took 2.1 to 2.8 ns at slow_cold** with its gates near 0.5 V. The pair is
+  now NMOS, with the gates reset to VDD and the plates switched to ground.
+- **Threshold hysteresis of about 25 mV** came from the SR latch loading the StrongARM outputs
+  unequally. Inverters now separate them.
+- **Threshold sign by .if blocks failed under signoff**, whose cell processing pulled device lines out
+  of the blocks and duplicated them. The sign is now set by wiring the reference plate drive (rp, rn).
+- **Swapping VREFP and VREFN for the sign failed** because the PMOS driver cannot pass VREFN nor the
+  NMOS VREFP. Replaced by the rp and rn control pins.
+- **Bootstrap overstress**: the boost capacitor's bottom plate dips to -0.3 V while the gate charges,
+  which put 1.64 V on two thin-oxide devices at fast_cold. They are thick-oxide now.
+- **The threshold bench took 272 s a run.** A coarse then fine ramp and a transmission gate in place
+  of the bootstrapped MDAC load brought it to about 50 s.
+
+Bias and phases
+---------------
+
+- **The start-up leg stayed on**, because the pull-up out-pulled a quarter-size sense device. A
+  0.15/20 um pull-up and a full-unit sense device fixed it.
+- **Bias current moved 7 % over 1.14 to 1.32 V** from drain-induced barrier lowering in the degenerated
+  NMOS. Cascoding the pair brought it to 0.9 %.
+- **Start-up took 253 ns**, from 1.7 pF of long PMOS gates settling after an overshoot. Shorter core
+  devices brought it to 75 to 113 ns.
+- **The output mirror gave 4.34:1** with the diode and the outputs at different drain voltages. A
+  stacked-diode cascode mirror gives 3.98 to 4.01.
+- **Power-down leakage of the bias was 465 nA at fast_hot**, from long low-voltage NMOS. vcmi now
+  floats in power-down and the sense device opens through a short switch (238 nA).
+- **adc_bridge passed an unknown level** when its two thresholds differed, and Icarus counted 0 to x
+  and x to 1 as two edges. Both thresholds are now at VDD/2.
+- **Icarus saw no reset when rst_n was low at time zero.** Benches drive rst_n high, low and high.
+- **The operating point failed at slow_cold** in the phases bench and silently became a transient. The
+  phases bench now ramps the supply with PD high.
+
+Converter runs
+--------------
+
+- **Settling deck clock had repeated PWL points.** Times rounded to four digits merged the two points of
+  an edge. Times are now written to 10 ps.
+- **The whole converter simulated at about 10 CPU-minutes a microsecond** with reltol = 1e-4, and the
+  operating point alone took 78 s for two stages. With reltol = 1e-3 the transient of two stages ran
+  1.7 times faster and the operating point 7 times faster. Converter runs (convert, tran64 and the
+  stage runs that give their weights) use reltol = 1e-3. The settle and loop benches keep 1e-4.

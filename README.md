@@ -1,0 +1,70 @@
+# arrpipe
+
+arrpipe is a 10-bit, 10 MS/s pipelined ADC hard macro on IHP SG13G2 for the receive channels of a
+wearable ultrasound patch. It runs from 1.14 to 1.32 V at -20 to 85 C, powers down between pulse-echo
+frames and converts again within 1 us of release. Stage gains are corrected in the background rather
+than designed exact: the first three stages split their sampling capacitor into four fragments, a
+pseudo-random bit q drives one fragment where the stage decision is zero, and correlation of the backend
+code with q gives each fragment's weight. The output is encoded as D = sum W_j(D_j) / 2^j.
+
+```
+ INP,INN -->[stage 1]-->[stage 2]-->[stage 3]-->[stage 4]-- ... -->[stage 8]-->[flash]
+              |  ^        |  ^        |  ^        |                  |           |
+           D1 |  | q1,SEL1,POL1 ...   |  |        D4                 D8          F
+              v  |        v  |        v  |        v                  v           v
+           +------------------ calibration logic (SystemVerilog) ----------------+--> DOUT
+ CLK,PD -->[phases]--> p1 p1e p2 p2e, pdk        PD -->[bias]--> OTA currents, VCMI
+ VREFP,VREFN,VCM --> DAC switches and capacitive thresholds of every stage
+```
+
+Stages 1 to 3 are `stage_cal` (split-capacitor `mdac_cal`), stages 4 to 8 are plain scaled `stage`
+copies, and every block is a hand-written SPICE subcircuit under `circuits/`. The q, SEL and polarity
+generator is `rtl/arrpipe_qgen.sv`. It runs inside the transistor benches through ngspice's d_cosim
+with Icarus and drives the macro's pins through kit standard-cell buffers. The encoder, the
+measurements and the converter benches are the Python package `arrpipe/`.
+
+## Results
+
+Every figure below is from a schematic simulation (no layout is extracted yet) and names the command
+that made it. The model, the calibration logic and the layout are not built yet, and every row that is
+not met stands in `signoff/pending`.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| OTA phase margin, stage-1 loop | >= 55 deg | 77.6 to 83.8 deg over five corners | `signoff sim signoff/arrpipe.toml loop --corner C` |
+| CMFB phase margin | >= 45 deg | 72.4 to 76.2 deg over five corners | same |
+| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 27.6 mV worst (fast_hot) | `signoff sim signoff/arrpipe.toml thresholds --corner C --samples 20` |
+| Bias start-up | <= 250 ns | 74.7 to 113.2 ns | `signoff sim signoff/arrpipe.toml bias --corner C` |
+
+The converter figures (tran64 SNDR, convert error and power, settling) are printed by the whole
+`signoff run` and listed in `signoff/pending` where they miss.
+
+## Use
+
+The project needs ngspice 45, Icarus Verilog, Python 3 with numpy and matplotlib, the IHP SG13G2 kit
+under `PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose
+last line reads SIGNOFF PASS is signed off.
+
+Main job, 64 conversions at the typical corner, printing the SNDR and writing the spectrum to
+`doc/tran64_spectrum.png`:
+
+    make tran64
+
+Tests and the whole sign-off run (this is what CI runs):
+
+    make check
+
+`make sizing` rebuilds the gm/ID and switch tables in `sizing/tables/`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `circuits/` | one subcircuit a block: ota, cmfb, mdac_cal, mdac, bootstrap, comparator, bias, phases, and the parents stage_cal, stage, flash, arrpipe |
+| `benches/` | ngspice decks: loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen |
+| `arrpipe/` | encoder, spectrum and error measures, and the convert and tran64 command benches |
+| `rtl/` | q, SEL and polarity generator |
+| `sizing/` | gm/ID and switch-resistance scripts and their tables |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, the Icarus reset test and planted faults |
+| `doc/` | design review table and design notes |
