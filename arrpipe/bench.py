@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import resource
 import subprocess
 
 import numpy as np
@@ -35,7 +34,7 @@ class Corner:
 
 def includes(corner):
     """Models, cells and parents. Converter runs take looser tolerances (see the design notes)."""
-    lines = [f".include {corner.header}", ".option reltol=1e-3 trtol=30", f".include {corner.netlist}"]
+    lines = [f".include {corner.header}", ".option reltol=1e-3 trtol=30 klu", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     return "\n".join(lines)
 
@@ -85,22 +84,36 @@ def pwl_steps(name, node, times, values, rise=EDGE, resistance=50):
     return f"v{name} {node}_source 0 pwl(\n+ {body})\nr{name} {node}_source {node} {resistance}\n"
 
 
-def run(deck_text, folder, name, timeout=3600):
+def power_up(vdd):
+    """PD high at the operating point and released at 5 ns.
+
+    With every phase gated and the bias off, the operating point converges with KLU, which
+    factors the whole converter's matrix about ten times faster than the default solver.
+    """
+    return pwl_steps("pd", "pd", [5e-9], [vdd, 0])
+
+
+def run(deck_text, folder, name):
     """Run one ngspice deck in batch; fails on an error or a missing output."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            raise
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit code {result.returncode}"
+    if returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {returncode}"
         raise SystemExit(f"{name}: ngspice failed ({detail}); see {log}")
     return cpu

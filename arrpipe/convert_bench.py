@@ -17,7 +17,7 @@ def main():
 
     frequency = CYCLES / SAMPLES * levels.FS
     periods = WARM + SAMPLES + levels.LATENCY + 1
-    text = converter.deck(corner, converter.sine_input(AMPLITUDE, frequency), periods, "vpd pd 0 0\n")
+    text = converter.deck(corner, converter.sine_input(AMPLITUDE, frequency), periods, bench.power_up(corner.vdd))
     cpu = bench.run(text, corner.folder / "converter", "converter")
     columns = waves.read(corner.folder / "converter" / "converter.txt")
     record = converter.decode(columns, corner.vdd, converter.sample_times(WARM, SAMPLES))

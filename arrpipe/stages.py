@@ -1,5 +1,7 @@
 """Stage simulations that give the fragment weights of the calibrated stages."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import bench, encoder, levels, waves
@@ -65,8 +67,7 @@ rinn inn_source inn 25
 
 * CLOCK AND DITHER PINS
 {bench.pwl_clock("clk", "clk", edges, vdd)}
-vpd pd 0 0
-{"".join(pins)}
+{bench.power_up(vdd)}{"".join(pins)}
 * TIMING AND BIAS
 xphases clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb st1 st2 pdk pdkb vdd 0 phases
 xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
@@ -111,13 +112,16 @@ def measure(columns, vdd, ends_nominal):
 
 
 def weights(corner, folder):
-    """Weights of stages 1 to 3 from one simulation each; returns weights and CPU seconds."""
+    """Weights of stages 1 to 3, one simulation each, run side by side; returns weights and CPU seconds."""
+    jobs = []
+    for stage in range(1, levels.CALIBRATED + 1):
+        text, ends = deck(corner, stage)
+        jobs.append((folder / f"stage{stage}", text, ends))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        cpu = sum(pool.map(lambda job: bench.run(job[1], job[0], "stage"), jobs))
+
     gains = np.zeros(levels.CALIBRATED)
     shifts = np.zeros((levels.CALIBRATED, levels.FRAGMENTS, 2))
-    cpu = 0.0
-    for stage in range(1, levels.CALIBRATED + 1):
-        work = folder / f"stage{stage}"
-        text, ends = deck(corner, stage)
-        cpu += bench.run(text, work, "stage")
-        gains[stage - 1], shifts[stage - 1] = measure(waves.read(work / "stage.txt"), corner.vdd, ends)
+    for index, (work, _, ends) in enumerate(jobs):
+        gains[index], shifts[index] = measure(waves.read(work / "stage.txt"), corner.vdd, ends)
     return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts, cpu

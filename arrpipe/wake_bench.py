@@ -32,8 +32,8 @@ def main():
     print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
 
     edges, (entry_long, release_long, entry_short, release_short), restart, stop = timeline(corner.seed)
-    pd_lines = bench.pwl_steps("pd", "pd", [entry_long, release_long, entry_short, release_short],
-                               [0, corner.vdd, 0, corner.vdd, 0])
+    pd_lines = bench.pwl_steps("pd", "pd", [5e-9, entry_long, release_long, entry_short, release_short],
+                               [corner.vdd, 0, corner.vdd, 0, corner.vdd, 0])
     text = converter.deck(corner, converter.dc_input(INPUT), 0, pd_lines, edges=edges, stop=stop, step_limit=1e-6)
     cpu = bench.run(text, corner.folder / "converter", "converter")
     columns = waves.read(corner.folder / "converter" / "converter.txt")

@@ -17,25 +17,25 @@ xdcm vcm 0 cap_cmim w=60u l=60u
 vhalf half 0 {vdd/2}
 
 * INPUT
-* Two full-scale inputs with the dither off, then two near the thresholds whose dithered
+* After five periods for the phases to start, two full-scale inputs with the dither off, then two near the thresholds whose dithered
 * residues reach 0.7 Vr. Each is converted once at 10 MS/s and once with a 1 us amplification.
 vinp inp_source 0 pwl(
 + 0 0.9500
-+ 1070.00n 0.9500
-+ 1071.00n 0.1900
-+ 2220.00n 0.1900
-+ 2221.00n 0.6600
-+ 3370.00n 0.6600
-+ 3371.00n 0.4800)
++ 1370.00n 0.9500
++ 1371.00n 0.1900
++ 2520.00n 0.1900
++ 2521.00n 0.6600
++ 3670.00n 0.6600
++ 3671.00n 0.4800)
 rinp inp_source inp 25
 vinn inn_source 0 pwl(
 + 0 0.1900
-+ 1070.00n 0.1900
-+ 1071.00n 0.9500
-+ 2220.00n 0.9500
-+ 2221.00n 0.4800
-+ 3370.00n 0.4800
-+ 3371.00n 0.6600)
++ 1370.00n 0.1900
++ 1371.00n 0.9500
++ 2520.00n 0.9500
++ 2521.00n 0.4800
++ 3670.00n 0.4800
++ 3671.00n 0.6600)
 rinn inn_source inn 25
 
 * CLOCK
@@ -57,30 +57,42 @@ vclk clk_source 0 pwl(
 + 320.05n {vdd}
 + 369.95n {vdd}
 + 370.05n 0
-+ 1369.95n 0
-+ 1370.05n {vdd}
-+ 1419.95n {vdd}
-+ 1420.05n 0
-+ 1469.95n 0
-+ 1470.05n {vdd}
-+ 1519.95n {vdd}
-+ 1520.05n 0
-+ 2519.95n 0
-+ 2520.05n {vdd}
-+ 2569.95n {vdd}
-+ 2570.05n 0
-+ 2619.95n 0
-+ 2620.05n {vdd}
-+ 2669.95n {vdd}
-+ 2670.05n 0
-+ 3669.95n 0
-+ 3670.05n {vdd}
-+ 3719.95n {vdd}
-+ 3720.05n 0
-+ 3769.95n 0
-+ 3770.05n {vdd}
-+ 3819.95n {vdd}
-+ 3820.05n 0)
++ 419.95n 0
++ 420.05n {vdd}
++ 469.95n {vdd}
++ 470.05n 0
++ 519.95n 0
++ 520.05n {vdd}
++ 569.95n {vdd}
++ 570.05n 0
++ 619.95n 0
++ 620.05n {vdd}
++ 669.95n {vdd}
++ 670.05n 0
++ 1669.95n 0
++ 1670.05n {vdd}
++ 1719.95n {vdd}
++ 1720.05n 0
++ 1769.95n 0
++ 1770.05n {vdd}
++ 1819.95n {vdd}
++ 1820.05n 0
++ 2819.95n 0
++ 2820.05n {vdd}
++ 2869.95n {vdd}
++ 2870.05n 0
++ 2919.95n 0
++ 2920.05n {vdd}
++ 2969.95n {vdd}
++ 2970.05n 0
++ 3969.95n 0
++ 3970.05n {vdd}
++ 4019.95n {vdd}
++ 4020.05n 0
++ 4069.95n 0
++ 4070.05n {vdd}
++ 4119.95n {vdd}
++ 4120.05n 0)
 rclk clk_source clk 50
 vpd pd 0 0
 
@@ -88,24 +100,24 @@ vpd pd 0 0
 * q moves on the CLK edge that starts the stage-1 sampling phase, as the logic drives it.
 vq q_drive 0 pwl(
 + 0 0
-+ 2520.00n 0
-+ 2520.10n {vdd})
++ 2820.00n 0
++ 2820.10n {vdd})
 vsel0 sel0_drive 0 pwl(
 + 0 0
-+ 2520.00n 0
-+ 2520.10n {vdd}
-+ 3670.00n {vdd}
-+ 3670.10n 0)
++ 2820.00n 0
++ 2820.10n {vdd}
++ 3970.00n {vdd}
++ 3970.10n 0)
 vsel1 sel1_drive 0 pwl(
 + 0 0
-+ 3670.00n 0
-+ 3670.10n {vdd})
++ 3970.00n 0
++ 3970.10n {vdd})
 vpol pol_drive 0 pwl(
 + 0 0
-+ 2520.00n 0
-+ 2520.10n {vdd}
-+ 3670.00n {vdd}
-+ 3670.10n 0)
++ 2820.00n 0
++ 2820.10n {vdd}
++ 3970.00n {vdd}
++ 3970.10n 0)
 xbq q q_drive vdd 0 sg13g2_buf_1
 xbs0 sel0 sel0_drive vdd 0 sg13g2_buf_1
 xbs1 sel1 sel1_drive vdd 0 sg13g2_buf_1
@@ -123,34 +135,34 @@ xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi ib2 d2h d2l 0 0 0 0
 
 .control
 save v(o1p) v(o1n) v(p2) v(half) v(d1h) v(d1l)
-tran 1n 4825.00n 0 5n
-meas tran tamp1 when v(p2)=v(half) rise=3
+tran 1n 5125.00n 0 5n
+meas tran tamp1 when v(p2)=v(half) rise=1 from=568.00n
 let tfast1 = tamp1 + 45n
 meas tran fastp1 find v(o1p) at=$&tfast1
 meas tran fastn1 find v(o1n) at=$&tfast1
-meas tran longp1 find v(o1p) at=1365.00n
-meas tran longn1 find v(o1n) at=1365.00n
+meas tran longp1 find v(o1p) at=1665.00n
+meas tran longn1 find v(o1n) at=1665.00n
 let error1 = abs((fastp1 - fastn1) - (longp1 - longn1)) * 1000
-meas tran tamp2 when v(p2)=v(half) rise=5
+meas tran tamp2 when v(p2)=v(half) rise=1 from=1718.00n
 let tfast2 = tamp2 + 45n
 meas tran fastp2 find v(o1p) at=$&tfast2
 meas tran fastn2 find v(o1n) at=$&tfast2
-meas tran longp2 find v(o1p) at=2515.00n
-meas tran longn2 find v(o1n) at=2515.00n
+meas tran longp2 find v(o1p) at=2815.00n
+meas tran longn2 find v(o1n) at=2815.00n
 let error2 = abs((fastp2 - fastn2) - (longp2 - longn2)) * 1000
-meas tran tamp3 when v(p2)=v(half) rise=7
+meas tran tamp3 when v(p2)=v(half) rise=1 from=2868.00n
 let tfast3 = tamp3 + 45n
 meas tran fastp3 find v(o1p) at=$&tfast3
 meas tran fastn3 find v(o1n) at=$&tfast3
-meas tran longp3 find v(o1p) at=3665.00n
-meas tran longn3 find v(o1n) at=3665.00n
+meas tran longp3 find v(o1p) at=3965.00n
+meas tran longn3 find v(o1n) at=3965.00n
 let error3 = abs((fastp3 - fastn3) - (longp3 - longn3)) * 1000
-meas tran tamp4 when v(p2)=v(half) rise=9
+meas tran tamp4 when v(p2)=v(half) rise=1 from=4018.00n
 let tfast4 = tamp4 + 45n
 meas tran fastp4 find v(o1p) at=$&tfast4
 meas tran fastn4 find v(o1n) at=$&tfast4
-meas tran longp4 find v(o1p) at=4815.00n
-meas tran longn4 find v(o1n) at=4815.00n
+meas tran longp4 find v(o1p) at=5115.00n
+meas tran longn4 find v(o1n) at=5115.00n
 let error4 = abs((fastp4 - fastn4) - (longp4 - longn4)) * 1000
 let error_mv = max(max(error1, error2), max(error3, error4))
 echo "residue_a_mv = $&error1"
