@@ -74,7 +74,29 @@ Converter runs
 
 - **Settling deck clock had repeated PWL points.** Times rounded to four digits merged the two points of
   an edge. Times are now written to 10 ps.
-- **The whole converter simulated at about 10 CPU-minutes a microsecond** with reltol = 1e-4, and the
-  operating point alone took 78 s for two stages. With reltol = 1e-3 the transient of two stages ran
-  1.7 times faster and the operating point 7 times faster. Converter runs (convert, tran64 and the
-  stage runs that give their weights) use reltol = 1e-3. The settle and loop benches keep 1e-4.
+- **Two stages simulated at about 10 CPU-minutes a microsecond** with reltol = 1e-4, and their
+  operating point alone took 78 s. With reltol = 1e-3 the transient ran 1.7 times faster and the
+  operating point 7 times faster. Converter runs (tran64, convert, wake and the stage runs that give
+  the weights) use reltol = 1e-3 and trtol = 30. The settle and loop benches keep the configuration's
+  1e-4.
+- **Most time points came from the step limit**, not from the edges: with ``tran 0.5n`` ngspice never
+  stepped more than 0.5 ns, which gave 200 of the 300 points of a period. Converter runs now limit the
+  step to 20 ns and leave the rest to the truncation error.
+- **Matrix factoring took half of the whole converter's time** (10451 equations, 81 s of 175 s for
+  200 ns with the default solver). KLU factors it in a tenth of that, but its operating point failed
+  with every gmin and source step while PD was low. With PD held high at the operating point and
+  released at 5 ns, KLU converges, and the transient ran twice as fast. Every converter run starts so.
+- **The whole converter still runs at about 12 CPU-minutes a simulated microsecond** once every stage
+  converts, four times the plan's 3 minutes. A 64-sample record in one run would take CI past its
+  time, so tran64 converts it in four runs of 16 samples side by side. Each run starts from its own
+  operating point with five warm-up periods, and its sine is advanced by 16 periods a run, so the four
+  runs join into one coherent record. The dither sequence and the clock jitter restart in each run.
+
+Open misses
+-----------
+
+- **Stage-1 residue misses its settling row.** The settle bench at typical gives 23.2 mV at 45 ns
+  against the long-phase value (0.4 mV allowed) in three of its four cases, and 0.05 mV in the first.
+  The three that miss follow a 1 us amplification phase; the one that settles follows ordinary
+  periods with the same input. The cause is not found yet. Candidates are the state that the stage-2
+  load and the CMFB carry over a long phase, and a slow tail of the two-stage loop at large steps.
