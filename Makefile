@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/arrpipe.toml
+CONVERTER := benches/converter.toml
 RTL := rtl/arrpipe_qgen.sv
 
 .PHONY: all rtl test signoff check tran64 sizing clean
@@ -21,7 +22,7 @@ signoff: rtl
 # main job: 64 conversions at the typical corner, SNDR and spectrum
 tran64: rtl
 	mkdir -p build
-	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONFIG) tran64 --corner typical
+	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONVERTER) tran64 --corner typical
 
 check: test signoff
 	@cat signoff/pending

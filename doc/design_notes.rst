@@ -86,11 +86,16 @@ Converter runs
   200 ns with the default solver). KLU factors it in a tenth of that, but its operating point failed
   with every gmin and source step while PD was low. With PD held high at the operating point and
   released at 5 ns, KLU converges, and the transient ran twice as fast. Every converter run starts so.
-- **The whole converter still runs at about 12 CPU-minutes a simulated microsecond** once every stage
-  converts, four times the plan's 3 minutes. A 64-sample record in one run would take CI past its
-  time, so tran64 converts it in four runs of 16 samples side by side. Each run starts from its own
+- **The whole converter still runs at 15 to 17 CPU-minutes a simulated microsecond** once every stage
+  converts (2796 transistors, 10451 equations), five times the plan's 3 minutes. A 64-sample record
+  in one run would take CI past its time, so tran64 converts it in four runs of 16 samples side by
+  side. Each run starts from its own
   operating point with five warm-up periods, and its sine is advanced by 16 periods a run, so the four
   runs join into one coherent record. The dither sequence and the clock jitter restart in each run.
+  Even so, the four runs and the three stage runs of tran64, and convert at five corners, do not fit
+  CI, so the whole-converter benches are left out of the configuration until the converter
+  simulates faster. The largest blocks by device count are the comparators (19 of 37 transistors),
+  the three mdac_cal cells (294 each, mostly kit logic cells) and the phase generator (292).
 
 Open misses
 -----------
@@ -100,3 +105,6 @@ Open misses
   The three that miss follow a 1 us amplification phase; the one that settles follows ordinary
   periods with the same input. The cause is not found yet. Candidates are the state that the stage-2
   load and the CMFB carry over a long phase, and a slow tail of the two-stage loop at large steps.
+- **The settle bench's operating point fails at slow_cold and slow_hot** with the default solver, so
+  those runs measure nothing. Holding PD high at the operating point, which cured the converter runs
+  with KLU, did not cure it here (one trial run at slow_cold), so the deck keeps PD low.

@@ -22,12 +22,12 @@ First review
      - Full scale of 3Vr/4 to make room for the dither gives 768 levels, 0.60 mV rms of quantization noise and 56.1 dB with the other budget items.
      - serious
      - Full scale is +-Vr. The dither acts only where D_j = 0, so dithered residues stay within +-3Vr/4.
-     - ``tests/test_encoder.py`` (1024 distinct codes from an ideal dithered pipeline); tran64.sndr_db. model.sndr_db waits for the model.
+     - ``tests/test_encoder.py`` (1024 distinct codes from an ideal dithered pipeline). tran64.sndr_db is written but not in CI yet, and model.sndr_db waits for the model.
    * - 2
      - q and SEL changed on the CLK edge that ends stage j's amplification, so a fragment moved while stage j+1 still sampled.
      - serious
      - The logic changes q, SEL and polarity on the edge that starts stage j's sampling, and mdac_cal latches them (``sg13g2_dlhq_1``, transparent in sampling) when sampling ends.
-     - settle bench (q moves on its edge); tran64 with the logic in d_cosim.
+     - settle bench (q moves on its edge). tran64, with the logic in d_cosim, is written but not in CI yet.
    * - 3
      - A one-pole settling budget at beta*GBW = 32 MHz and 55 degrees needs 66 ns to reach 0.4 mV.
      - serious
@@ -87,7 +87,7 @@ First review
      - About 160 CPU-minutes of converter runs put CI past 30 minutes.
      - minor
      - Converter runs start from an operating point, convert uses 16 conversions, and the CPU time per simulated microsecond is printed.
-     - convert and tran64 print cpu_s_per_us.
+     - convert and tran64 print cpu_s_per_us. Both are out of the CI configuration for now, because the converter runs at 15 to 17 CPU-minutes a microsecond (design notes).
 
 Second review
 -------------
@@ -130,4 +130,4 @@ Second review
      - No signal carries the dither polarity D_c to the stages, so a -1 window drives the fragment to the wrong sign.
      - serious
      - A polarity pin a calibrated stage (POL[2:0]), latched with q and SEL in mdac_cal.
-     - ``tests/test_encoder.py`` (polarity of the selected fragment); settle bench with both polarities; tran64 with both polarities from the logic.
+     - ``tests/test_encoder.py`` (polarity of the selected fragment) and the settle bench, whose dithered cases use both polarities. tran64, with both polarities from the logic, is written but not in CI yet.

@@ -35,9 +35,13 @@ not met stands in `signoff/pending`.
 | CMFB phase margin | >= 45 deg | 72.4 to 76.2 deg over five corners | same |
 | Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 27.6 mV worst (fast_hot) | `signoff sim signoff/arrpipe.toml thresholds --corner C --samples 20` |
 | Bias start-up | <= 250 ns | 74.7 to 113.2 ns | `signoff sim signoff/arrpipe.toml bias --corner C` |
+| Stage-1 residue error at 45 ns | <= 0.4 mV | 23.2 mV at typical, missed (no value at the slow corners) | `signoff sim signoff/arrpipe.toml settle --corner C` |
 
-The converter figures (tran64 SNDR, convert error and power, settling) are printed by the whole
-`signoff run` and listed in `signoff/pending` where they miss.
+The first four rows were reproduced by the whole `signoff run` of CI (`make check`). The
+whole-converter benches (tran64, convert and wake, in `arrpipe/`) are written but not yet in the
+configuration: the whole converter simulates at 15 to 17 CPU-minutes a microsecond, which does not
+fit CI, so the transistor-level SNDR is not known yet. Every unmet or unbuilt row is listed in
+`signoff/pending`.
 
 ## Use
 
@@ -46,7 +50,7 @@ under `PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a
 last line reads SIGNOFF PASS is signed off.
 
 Main job, 64 conversions at the typical corner, printing the SNDR and writing the spectrum to
-`doc/tran64_spectrum.png`:
+`doc/tran64_spectrum.png` (about three CPU-hours at present, in four runs side by side):
 
     make tran64
 
@@ -61,7 +65,7 @@ Tests and the whole sign-off run (this is what CI runs):
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block: ota, cmfb, mdac_cal, mdac, bootstrap, comparator, bias, phases, and the parents stage_cal, stage, flash, arrpipe |
-| `benches/` | ngspice decks: loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen |
+| `benches/` | ngspice decks (loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen) and `converter.toml`, the configuration of the whole-converter benches |
 | `arrpipe/` | encoder, spectrum and error measures, and the convert and tran64 command benches |
 | `rtl/` | q, SEL and polarity generator |
 | `sizing/` | gm/ID and switch-resistance scripts and their tables |
