@@ -24,11 +24,13 @@ def schedule():
 
 
 def load_line(stage):
+    """The next stage as load, biased from the next bias output."""
+    ib = f"ib{stage + 1}"
     if stage < 3:
         cap, scale_switch, scale, boot = SIZES[stage + 1]
-        return (f"xload outp outn loadp loadn vrefp vrefn vcm vcmi ib_load d2h d2l 0 0 0 0 "
+        return (f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l 0 0 0 0 "
                 f"p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}")
-    return "xload outp outn loadp loadn vrefp vrefn vcm vcmi ib_load d2h d2l p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage"
+    return f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage"
 
 
 def deck(corner, stage):
@@ -50,8 +52,9 @@ def deck(corner, stage):
             values.append(vdd * value)
         pins.append(bench.pwl_steps(name, f"{name}_drive", rises[1:len(cycles)], values))
         pins.append(f"xbuf_{name} {name} {name}_drive vdd 0 sg13g2_buf_1\n")
-    inputs = [cycle[3] for cycle in cycles]
     change = rises[STEP] - 20e-9
+    inputs = [bench.pwl_steps(name, name, [change], [levels.VCM + sign * INPUT_A / 2, levels.VCM + sign * INPUT_B / 2],
+                              rise=1e-9, resistance=25) for name, sign in (("inp", 1), ("inn", -1))]
     cap, scale_switch, scale, boot = SIZES[stage]
     ib = f"ib{stage}"
     stop = rises[len(cycles)] + 5e-9
@@ -60,11 +63,7 @@ def deck(corner, stage):
 {bench.includes(corner)}
 {bench.supplies(vdd)}
 * INPUT
-vinp inp_source 0 pwl(0 {levels.VCM + inputs[0] / 2} {change:.6e} {levels.VCM + inputs[0] / 2} {change + 1e-9:.6e} {levels.VCM + INPUT_B / 2})
-rinp inp_source inp 25
-vinn inn_source 0 pwl(0 {levels.VCM - inputs[0] / 2} {change:.6e} {levels.VCM - inputs[0] / 2} {change + 1e-9:.6e} {levels.VCM - INPUT_B / 2})
-rinn inn_source inn 25
-
+{"".join(inputs)}
 * CLOCK AND DITHER PINS
 {bench.pwl_clock("clk", "clk", edges, vdd)}
 {bench.power_up(vdd)}{"".join(pins)}
@@ -75,7 +74,7 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
 * STAGE AND ITS LOAD
 xdut inp inn outp outn vrefp vrefn vcm vcmi {ib} d1h d1l q sel0 sel1 pol
 + p1 p1b p1e p1eb p2 p2b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}
-{load_line(stage).replace("ib_load", f"ib{stage + 1}")}
+{load_line(stage)}
 
 .control
 set wr_singlescale

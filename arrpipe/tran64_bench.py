@@ -4,6 +4,7 @@ The record is converted in four runs of 16 samples side by side, each from its o
 point and warm-up, with the sine advanced so that the runs join into one coherent record.
 """
 
+import copy
 import os
 import pathlib
 import shutil
@@ -24,7 +25,7 @@ def segment_deck(corner, index, frequency, count):
     # the first sample of this run is sample index * count of the whole record
     phase = 2 * np.pi * frequency * index * count * levels.PERIOD
     periods = WARM + count + levels.LATENCY + 1
-    segment = bench.Corner()
+    segment = copy.copy(corner)
     segment.seed = corner.seed + index
     return converter.deck(segment, converter.sine_input(AMPLITUDE, frequency, phase), periods,
                           bench.power_up(corner.vdd)), periods
