@@ -22,7 +22,7 @@ signoff: rtl
 # main job: 64 conversions at the typical corner, SNDR and spectrum
 tran64: rtl
 	mkdir -p build
-	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONVERTER) tran64 --corner typical
+	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONFIG) tran64 --corner typical
 
 check: test signoff
 	@cat signoff/pending

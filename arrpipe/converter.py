@@ -58,7 +58,7 @@ def deck(corner, input_lines, periods, pd_lines, edges=None, stop=None, step_lim
     saved = ["v(xadc.p1e)", "v(clk)", "v(pd)"] + [f"v({pin})" for pin in DITHER_PINS + DECISION_PINS + FLASH_PINS]
     saved += [f"i({source})" for source in SUPPLY_SOURCES]
     return f"""arrpipe whole-converter transient
-.option num_threads=1
+.option num_threads=1 acct
 {bench.includes(corner)}
 {bench.supplies(corner.vdd)}
 * INPUT
@@ -78,6 +78,7 @@ set wr_vecnames
 save {" ".join(saved)}
 tran 1n {stop:.6e} 0 {step_limit:.3e}
 wrdata converter.txt {" ".join(saved)}
+rusage all
 .endc
 .end
 """

@@ -110,17 +110,24 @@ def measure(columns, vdd, ends_nominal):
     return gain, shift
 
 
-def weights(corner, folder):
-    """Weights of stages 1 to 3, one simulation each, run side by side; returns weights and CPU seconds."""
-    jobs = []
-    for stage in range(1, levels.CALIBRATED + 1):
-        text, ends = deck(corner, stage)
-        jobs.append((folder / f"stage{stage}", text, ends))
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        cpu = sum(pool.map(lambda job: bench.run(job[1], job[0], "stage"), jobs))
+def jobs(corner, folder):
+    """Run folder, deck and amplification ends of each calibrated stage."""
+    return [(folder / f"stage{stage}", *deck(corner, stage)) for stage in range(1, levels.CALIBRATED + 1)]
 
+
+def weights_from_runs(corner, stage_jobs):
+    """Weights, gains and fragment shifts from the finished stage runs."""
     gains = np.zeros(levels.CALIBRATED)
     shifts = np.zeros((levels.CALIBRATED, levels.FRAGMENTS, 2))
-    for index, (work, _, ends) in enumerate(jobs):
+    for index, (work, _, ends) in enumerate(stage_jobs):
         gains[index], shifts[index] = measure(waves.read(work / "stage.txt"), corner.vdd, ends)
-    return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts, cpu
+    return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts
+
+
+def weights(corner, folder):
+    """Weights of stages 1 to 3, one simulation each, run side by side; returns weights and CPU seconds."""
+    stage_jobs = jobs(corner, folder)
+    with ThreadPoolExecutor(max_workers=len(stage_jobs)) as pool:
+        cpu = sum(pool.map(lambda job: bench.run(job[1], job[0], "stage"), stage_jobs))
+    found, gains, shifts = weights_from_runs(corner, stage_jobs)
+    return found, gains, shifts, cpu

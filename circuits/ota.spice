@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn cmfb ib vbias vdd vss
+.subckt ota inp inn outp outn cmfb ib vbias rst vdd vss
 
 * BIAS
 XPB ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; 5 uA diode, gm/ID 13 so that XP2 keeps 0.17 V
@@ -28,6 +28,12 @@ XN2 outp x1p vss vss sg13_lv_nmos w=6u l=0.35u          ; 35 uA, gm/ID 13, Vgs 0
 XN3 outn x1n vss vss sg13_lv_nmos w=6u l=0.35u          ; 35 uA, gm/ID 13, Vgs 0.4 V leaves room for the cascode
 XP2 outp ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14     ; 35 uA, seven times XPB
 XP3 outn ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14     ; 35 uA, seven times XPB
+
+* RESET IN SAMPLING
+* The top plates freeze the input pair's gate charge, which includes its gate-drain part, so the
+* first-stage outputs are shorted until the stage's sampling phase ends. Otherwise the previous
+* residue, still held on x1p and x1n, comes back as a memory of about 1.7 % in the next residue.
+XRS x1p rst x1n vss sg13_lv_nmos w=1u l=0.5u            ; x1 sits near 0.4 V, long gate for a low threshold, 1 ns against the x1 load
 
 * MILLER COMPENSATION
 XRZ1 x1p zp vss rppd w=0.5u l=9.3u                      ; 5 kOhm, zero near the output pole

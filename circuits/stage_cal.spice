@@ -8,7 +8,7 @@ xbootn inn cfn gn ps psb vdd vss bootstrap wsw={wboot*1u}
 * MDAC AND AMPLIFIER
 xmdac inp inn gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi dh dl q sel0 sel1 pol
 + ps psb pse pseb pa pab vdd vss mdac_cal wc={wc} sw={sw}
-xota sumn sump outp outn cmfb ib vbias vdd vss ota m={scale}
+xota sumn sump outp outn cmfb ib vbias ps vdd vss ota m={scale}
 xcmfb outp outn cmfb vcm vbias pa ps pdk vdd vss cmfb
 
 * SUB-ADC

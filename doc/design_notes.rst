@@ -97,14 +97,20 @@ Converter runs
   simulates faster. The largest blocks by device count are the comparators (19 of 37 transistors),
   the three mdac_cal cells (294 each, mostly kit logic cells) and the phase generator (292).
 
+- **Each residue remembered about 1.7 % of the previous one.** The settle bench's first sample of a
+  new input settled flat to a value 20 to 23 mV away from the next sample of the same input, while
+  the first of its four cases (same input before) settled to 0.05 mV. A short deck at typical with
+  zero-volt sources in the OTA input leads and in the top-plate switches showed that the summing
+  nodes gain or lose no charge through the switches (below 0.3 fC), but that the charge taken by the
+  OTA gates over the amplification phase differs by 3.4 fC a side between the two samples. The OTA
+  is not reset in sampling, so x1p and x1n still hold about 0.18 V of the previous residue when the
+  top plates open, and the input pair's gate-drain charge, which the open top plates freeze on the
+  summing nodes, carries that state into the next residue. The OTA now has a reset pin, and an NMOS
+  switch shorts x1p to x1n for the whole sampling phase (it opens with ps, 0.5 ns after the top
+  plates). In the same short deck the memory fell from 23.2 mV to 0.04 mV.
 Open misses
 -----------
 
-- **Stage-1 residue misses its settling row.** The settle bench at typical gives 23.2 mV at 45 ns
-  against the long-phase value (0.4 mV allowed) in three of its four cases, and 0.05 mV in the first.
-  The three that miss follow a 1 us amplification phase; the one that settles follows ordinary
-  periods with the same input. The cause is not found yet. Candidates are the state that the stage-2
-  load and the CMFB carry over a long phase, and a slow tail of the two-stage loop at large steps.
 - **The settle bench's operating point fails at slow_cold and slow_hot** with the default solver, so
   those runs measure nothing. Holding PD high at the operating point, which cured the converter runs
   with KLU, did not cure it here (one trial run at slow_cold), so the deck keeps PD low.
