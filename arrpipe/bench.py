@@ -10,7 +10,7 @@ from . import levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = ["stage_cal", "stage", "flash", "arrpipe"]
-EDGE = 100e-12              # CLK and logic edges at the pins
+EDGE = 300e-12              # CLK and logic edges at the pins
 
 
 class Corner:

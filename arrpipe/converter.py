@@ -10,6 +10,7 @@ START = 20e-9               # first CLK rising edge
 DITHER_PINS = ["q1", "q2", "q3", "sel1a", "sel1b", "sel2a", "sel2b", "sel3a", "sel3b", "pol1", "pol2", "pol3"]
 DECISION_PINS = [f"d{stage}{side}" for stage in range(1, 9) for side in "hl"]
 FLASH_PINS = ["f1", "f2", "f3"]
+XTRTOL = 7                  # trtol with the XSPICE logic in the circuit
 SUPPLY_SOURCES = ["vsupply", "vvrefp", "vvrefn", "vvcm"]
 
 
@@ -41,9 +42,9 @@ def logic():
 aclock [clk rst_n] [clk_logic rst_n_logic] clock_bridge
 .model clock_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
 alogic [clk_logic rst_n_logic] [{digital}] null qgen
-.model qgen d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model qgen d_cosim simulation="ivlng" delay=1n sim_args=["{vvp}"]
 adrive [{digital}] [{bridged}] pin_bridge
-.model pin_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)
+.model pin_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise={bench.EDGE:.3g} t_fall={bench.EDGE:.3g})
 {buffers}
 """
 
@@ -72,7 +73,11 @@ rrst rst_n_source rst_n 100
 * CONVERTER
 xadc {pins} arrpipe
 
+* ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, which more than
+* doubles the time points at the phase edges, so xtrtol sets SPICE's default of 7. The stage runs'
+* 30 stopped a converter run with "timestep too small" and missed the settle tolerances.
 .control
+set xtrtol={XTRTOL}
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
