@@ -3,11 +3,12 @@
 * SWITCH CONTROL
 * The refresh capacitors sit on vcm and vbias whenever pd is high, so every capacitor in this cell
 * is driven through power-down and is recharged to its nominal level while the bias settles.
+* Every phase is low while pd is high, so share follows p2 alone; at power-down entry it may
+* overlap charge for the phase generator's entry delay, which only joins what parking joins.
 XG1 chargeb p1 pd vdd vss sg13g2_nor2_1
 XG2 charge chargeb vdd vss sg13g2_inv_1
-XG3 p2b p2 vdd vss sg13g2_inv_1
-XG4 share p2b pd vdd vss sg13g2_nor2_1
-XG5 shareb share vdd vss sg13g2_inv_1
+XG3 shareb p2 vdd vss sg13g2_inv_1
+XG4 share shareb vdd vss sg13g2_inv_1
 XG6 pdb pd vdd vss sg13g2_inv_1
 
 * SENSE CAPACITORS

@@ -2,14 +2,21 @@
 + ps psb pse pseb pa pab vdd vss wc=9.08 sw=0.25 cpb=8f
 
 * DECISION DECODE
-xup   up   dh dl vdd vss sg13g2_and2_1
-xdown down dh dl vdd vss sg13g2_nor2_1
-xzero zero up down vdd vss sg13g2_nor2_1
-xupb  upb  pa up vdd vss sg13g2_nand2_1
-xdnb  dnb  pa down vdd vss sg13g2_nand2_1
-xzb   zb   pa zero vdd vss sg13g2_nand2_1
-xupa  upa  upb vdd vss sg13g2_inv_1
-xdna  dna  dnb vdd vss sg13g2_inv_1
+* Gated with pab, so no switch is on outside pa. zb = not (pa and zero),
+* zero = (dh or dl) and not (dh and dl), a bubble included.
+xnd   nd   dh dl vdd vss sg13g2_nand2_1
+xupa  upa  pab nd vdd vss sg13g2_nor2_1
+xupb  upb  upa vdd vss sg13g2_inv_1
+xdna  dna  pab dh dl vdd vss sg13g2_nor3_1
+xdnb  dnb  dna vdd vss sg13g2_inv_1
+xzn1  zb   dh  za1  vss sg13_lv_nmos w=0.74u l=0.13u      ; OAI211, three in series, about 0.2 ns into 6 fF
+xzn2  zb   dl  za1  vss sg13_lv_nmos w=0.74u l=0.13u
+xzn3  za1  pa  za2  vss sg13_lv_nmos w=0.74u l=0.13u
+xzn4  za2  nd  vss  vss sg13_lv_nmos w=0.74u l=0.13u
+xzp1  zb   dh  za3  vdd sg13_lv_pmos w=1.12u l=0.13u      ; two in series, as nor2_1
+xzp2  za3  dl  vdd  vdd sg13_lv_pmos w=1.12u l=0.13u
+xzp3  zb   pa  vdd  vdd sg13_lv_pmos w=0.74u l=0.13u
+xzp4  zb   nd  vdd  vdd sg13_lv_pmos w=0.74u l=0.13u
 xza   za   zb vdd vss sg13g2_inv_1
 
 * SAMPLING CAPACITORS

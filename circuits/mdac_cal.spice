@@ -2,33 +2,70 @@
 + ps psb pse pseb pa pab vdd vss wc=9.08 sw=1 cpb=8f
 
 * DECISION DECODE
-* up: both comparators high, down: both low, zero otherwise
-xup   up   dh dl vdd vss sg13g2_and2_1
-xdown down dh dl vdd vss sg13g2_nor2_1
-xzero zero up down vdd vss sg13g2_nor2_1
+* nd is low on up (both comparators high). The gates below take dh and dl
+* straight, so one gate stands between a decision and each shared level.
+xnd   nd   dh dl vdd vss sg13g2_nand2_1
 
 * DITHER CONTROL LATCHES
 * Transparent in sampling, so q, SEL and polarity hold from the end of sampling
 * through amplification while the logic already moves on.
-xlq   ql   q    ps vdd vss sg13g2_dlhq_1
-xls0  sl0  sel0 ps vdd vss sg13g2_dlhq_1
-xls1  sl1  sel1 ps vdd vss sg13g2_dlhq_1
-xlpol poll pol  ps vdd vss sg13g2_dlhq_1
-xpolb polb poll vdd vss sg13g2_inv_1
+* Each latch: a pass gate on ps/psb, an inverter for the complement and a
+* feedback inverter clocked off in sampling (8 devices against 18 of dlhq_1,
+* which buffers its own gate and output). Both polarities feed the decode.
+* Pass gates 0.5 um: the input buffer settles the node within 0.1 ns.
+* Feedback 0.42 um, minimum, only holds the node; it is off while the gate passes.
+xlqn  q    ps  ql   vss sg13_lv_nmos w=0.5u l=0.13u
+xlqp  q    psb ql   vdd sg13_lv_pmos w=0.5u l=0.13u
+xlqi  qlb  ql  vdd vss sg13g2_inv_1
+xlqf1 ql   ps  kq1  vdd sg13_lv_pmos w=0.42u l=0.13u
+xlqf2 kq1  qlb vdd  vdd sg13_lv_pmos w=0.42u l=0.13u
+xlqf3 ql   psb kq2  vss sg13_lv_nmos w=0.42u l=0.13u
+xlqf4 kq2  qlb vss  vss sg13_lv_nmos w=0.42u l=0.13u
+xl0n  sel0 ps  sl0  vss sg13_lv_nmos w=0.5u l=0.13u
+xl0p  sel0 psb sl0  vdd sg13_lv_pmos w=0.5u l=0.13u
+xl0i  sl0b sl0 vdd vss sg13g2_inv_1
+xl0f1 sl0  ps  ks1  vdd sg13_lv_pmos w=0.42u l=0.13u
+xl0f2 ks1  sl0b vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xl0f3 sl0  psb ks2  vss sg13_lv_nmos w=0.42u l=0.13u
+xl0f4 ks2  sl0b vss vss sg13_lv_nmos w=0.42u l=0.13u
+xl1n  sel1 ps  sl1  vss sg13_lv_nmos w=0.5u l=0.13u
+xl1p  sel1 psb sl1  vdd sg13_lv_pmos w=0.5u l=0.13u
+xl1i  sl1b sl1 vdd vss sg13g2_inv_1
+xl1f1 sl1  ps  kt1  vdd sg13_lv_pmos w=0.42u l=0.13u
+xl1f2 kt1  sl1b vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xl1f3 sl1  psb kt2  vss sg13_lv_nmos w=0.42u l=0.13u
+xl1f4 kt2  sl1b vss vss sg13_lv_nmos w=0.42u l=0.13u
+xlpn  pol  ps  poll vss sg13_lv_nmos w=0.5u l=0.13u
+xlpp  pol  psb poll vdd sg13_lv_pmos w=0.5u l=0.13u
+xlpi  polb poll vdd vss sg13g2_inv_1
+xlpf1 poll ps  kp1  vdd sg13_lv_pmos w=0.42u l=0.13u
+xlpf2 kp1  polb vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xlpf3 poll psb kp2  vss sg13_lv_nmos w=0.42u l=0.13u
+xlpf4 kp2  polb vss vss sg13_lv_nmos w=0.42u l=0.13u
 
 * FRAGMENT SELECT
-xs0 s0 sl1 sl0 vdd vss sg13g2_nor2_1
-xs1 s1 sl1 sl0 vdd vss sg13g2_nor2b_1
-xs2 s2 sl0 sl1 vdd vss sg13g2_nor2b_1
-xs3 s3 sl0 sl1 vdd vss sg13g2_and2_1
+* From both latch polarities, one NOR each.
+xs0 s0 sl0  sl1  vdd vss sg13g2_nor2_1
+xs1 s1 sl0b sl1  vdd vss sg13g2_nor2_1
+xs2 s2 sl0  sl1b vdd vss sg13g2_nor2_1
+xs3 s3 sl0b sl1b vdd vss sg13g2_nor2_1
 
 * PHASE-GATED LEVELS
-xqz   qz   zero ql vdd vss sg13g2_and2_1
-xpau  pau  pa up vdd vss sg13g2_and2_1
-xpad  pad  pa down vdd vss sg13g2_and2_1
-xpaz  paz  pa zero vdd vss sg13g2_and2_1
-xpatp patp pa qz polb vdd vss sg13g2_and3_1
-xpatn patn pa qz poll vdd vss sg13g2_and3_1
+* Gated with pab, so no level is high outside pa. pazb = not (pa and zero),
+* zero = (dh or dl) and not (dh and dl), a bubble included.
+xpau  pau  pab nd vdd vss sg13g2_nor2_1
+xpad  pad  pab dh dl vdd vss sg13g2_nor3_1
+xzn1  pazb dh  za1  vss sg13_lv_nmos w=0.74u l=0.13u      ; OAI211, three in series, about 0.2 ns into 4 NAND inputs
+xzn2  pazb dl  za1  vss sg13_lv_nmos w=0.74u l=0.13u
+xzn3  za1  pa  za2  vss sg13_lv_nmos w=0.74u l=0.13u
+xzn4  za2  nd  vss  vss sg13_lv_nmos w=0.74u l=0.13u
+xzp1  pazb dh  za3  vdd sg13_lv_pmos w=1.12u l=0.13u      ; two in series, as nor2_1
+xzp2  za3  dl  vdd  vdd sg13_lv_pmos w=1.12u l=0.13u
+xzp3  pazb pa  vdd  vdd sg13_lv_pmos w=0.74u l=0.13u
+xzp4  pazb nd  vdd  vdd sg13_lv_pmos w=0.74u l=0.13u
+xpaz  paz  pazb vdd vss sg13g2_inv_1
+xpatp patp pazb qlb poll vdd vss sg13g2_nor3_1
+xpatn patn pazb qlb polb vdd vss sg13g2_nor3_1
 
 * FRAGMENTS
 xf0 inp inn gp gn sump sumn vrefp vrefn s0 ql pau pad paz patp patn vdd vss mdac_fragment wc={wc} sw={sw} cpb={cpb}
