@@ -16,8 +16,9 @@ build/rtl/arrpipe_qgen.vvp: $(RTL)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# tran64 runs four ngspice jobs of its own, so signoff keeps three cores fewer
 signoff: rtl
-	signoff run $(CONFIG) -j $$(nproc)
+	signoff run $(CONFIG) -j $$(( $$(nproc) > 4 ? $$(nproc) - 3 : 1 ))
 
 # main job: 64 conversions at the typical corner, SNDR and spectrum
 tran64: rtl

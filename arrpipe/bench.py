@@ -34,7 +34,7 @@ class Corner:
 
 def includes(corner):
     """Models, cells and parents. Converter runs take looser tolerances (see the design notes)."""
-    lines = [f".include {corner.header}", ".option reltol=1e-3 trtol=30 klu", f".include {corner.netlist}"]
+    lines = [f".include {corner.header}", ".option reltol=1e-3 klu", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     return "\n".join(lines)
 

@@ -74,8 +74,8 @@ rrst rst_n_source rst_n 100
 xadc {pins} arrpipe
 
 * ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, which more than
-* doubles the time points at the phase edges, so xtrtol sets SPICE's default of 7. The stage runs'
-* 30 stopped a converter run with "timestep too small" and missed the settle tolerances.
+* doubles the time points at the phase edges, so xtrtol sets SPICE's default of 7. A trtol of 30
+* stopped converter and stage runs with "timestep too small" and missed the settle tolerances.
 .control
 set xtrtol={XTRTOL}
 set wr_singlescale

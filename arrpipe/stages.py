@@ -29,8 +29,8 @@ def load_line(stage):
     if stage < 3:
         cap, scale_switch, scale, boot = SIZES[stage + 1]
         return (f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l 0 0 0 0 "
-                f"p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}")
-    return f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage"
+                f"p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}")
+    return f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage"
 
 
 def deck(corner, stage):
@@ -73,7 +73,7 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
 
 * STAGE AND ITS LOAD
 xdut inp inn outp outn vrefp vrefn vcm vcmi {ib} d1h d1l q sel0 sel1 pol
-+ p1 p1b p1e p1eb p2 p2b pdk vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}
++ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}
 {load_line(stage)}
 
 .control

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import bench, converter, levels, spectrum, stages, stats, waves
 
-WARM = 5                    # the phases start about three CLK periods after the operating point
+WARM = 7                    # phases from the third CLK period, then the common-mode start-up
 SAMPLES = 64
 SEGMENTS = 4
 WORKERS = 4                 # ngspice runs at once, beside signoff's own workers

@@ -25,7 +25,7 @@ vphase2 phase2 0 0
 vpd pd 0 0
 
 * OTA AND CMFB
-xota gate_n gate_p outp outn cmfb_in ib vbias 0 vdd 0 ota m=4
+xota gate_n gate_p outp outn cmfb_in ib vbias 0 0 vdd 0 ota m=4
 xcmfb outp outn cmfb_ret vcm vbias phase1 phase2 pd vdd 0 cmfb
 
 * MDAC IN AMPLIFICATION
@@ -70,7 +70,7 @@ iref_unit vdd mirror_unit 5u
 XMB3 mirror_unit mirror_unit 0 0 sg13_lv_nmos w=2u l=1u
 XMB4 ib_unit mirror_unit 0 0 sg13_lv_nmos w=2u l=1u
 XWBU ib_unit 0 cparasitic c=30f
-xota_unit ugate_n ugate_p uout_p uout_n ucmfb_in ib_unit vbias_unit 0 vdd 0 ota m=1
+xota_unit ugate_n ugate_p uout_p uout_n ucmfb_in ib_unit vbias_unit 0 0 vdd 0 ota m=1
 xcmfb_unit uout_p uout_n ucmfb_ret vcm vbias_unit phase1 phase2 pd vdd 0 cmfb
 XUCFP usum_p uout_p cap_cmim w=9.13u l=9.13u
 XUCFN usum_n uout_n cap_cmim w=9.13u l=9.13u

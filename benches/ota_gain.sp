@@ -33,11 +33,11 @@ rin_n in_n_source in_n 100
 
 * OPEN-LOOP CELLS
 * The cmfb level is set to the charge balance that the switched-capacitor CMFB reaches in steady state.
-xota4 in_p in_n out4_p out4_n cmfb4 ib4 vbias4 0 vdd 0 ota m=4
+xota4 in_p in_n out4_p out4_n cmfb4 ib4 vbias4 0 0 vdd 0 ota m=4
 bcm4 cmfb4 0 v = v(vbias4) + 0.5*(v(out4_p)+v(out4_n)) - v(vcm)
 XL4P out4_p 0 cparasitic c=0.95p
 XL4N out4_n 0 cparasitic c=0.95p
-xota1 in_p in_n out1_p out1_n cmfb1 ib1 vbias1 0 vdd 0 ota m=1
+xota1 in_p in_n out1_p out1_n cmfb1 ib1 vbias1 0 0 vdd 0 ota m=1
 bcm1 cmfb1 0 v = v(vbias1) + 0.5*(v(out1_p)+v(out1_n)) - v(vcm)
 XL1P out1_p 0 cparasitic c=0.4p
 XL1N out1_n 0 cparasitic c=0.4p
@@ -48,7 +48,7 @@ vphase1 phase1_source 0 {vdd}
 rphase1 phase1_source phase1 100
 vphase2 phase2 0 0
 vpd pd 0 0
-xota_slew sum_n sum_p slew_p slew_n cmfb_slew ib_slew vbias_slew 0 vdd 0 ota m=4
+xota_slew sum_n sum_p slew_p slew_n cmfb_slew ib_slew vbias_slew 0 0 vdd 0 ota m=4
 xcmfb_slew slew_p slew_n cmfb_slew vcm vbias_slew phase1 phase2 pd vdd 0 cmfb
 XCFP sum_p slew_p cap_cmim w=9.13u l=9.13u m=4
 XCFN sum_n slew_n cap_cmim w=9.13u l=9.13u m=4

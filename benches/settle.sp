@@ -1,5 +1,8 @@
 arrpipe stage-1 residue settling
 .option num_threads=1
+* A 1 Tohm shunt on every node gives the capacitor-only nodes a DC path, without which the operating
+* point fails at ss and -20 C and falls back to a transient one.
+.option rshunt=1e12
 .include $ROOT/circuits/stage_cal.spice
 
 * SUPPLY AND REFERENCES
@@ -94,7 +97,9 @@ vclk clk_source 0 pwl(
 + 4119.95n {vdd}
 + 4120.05n 0)
 rclk clk_source clk 50
-vpd pd 0 0
+* The operating point is taken with PD high, every phase gated and the bias off, and PD is released at 5 ns.
+vpd pd_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rpd pd_source pd 50
 
 * DITHER PINS
 * q moves on the CLK edge that starts the stage-1 sampling phase, as the logic drives it.
@@ -129,9 +134,9 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
 
 * STAGE 1, LOADED BY STAGE 2 AND ITS COMPARATORS
 xs1 inp inn o1p o1n vrefp vrefn vcm vcmi ib1 d1h d1l q sel0 sel1 pol
-+ p1 p1b p1e p1eb p2 p2b pdk vdd 0 stage_cal wc=9.08 sw=1 scale=4 wboot=8
++ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 stage_cal wc=9.08 sw=1 scale=4 wboot=8
 xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi ib2 d2h d2l 0 0 0 0
-+ p2 p2b p2e p2eb p1 p1b pdk vdd 0 stage_cal wc=6.40 sw=0.5 scale=2 wboot=4
++ p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage_cal wc=6.40 sw=0.5 scale=2 wboot=4
 
 .control
 save v(o1p) v(o1n) v(p2) v(half) v(d1h) v(d1l)

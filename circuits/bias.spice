@@ -62,14 +62,19 @@ XMB8 x8 no vss vss sg13_lv_nmos w=2u l=2u               ; 1 unit
 
 * VCMI
 * vcmi = 5 uA x rppd tracks the core, whose current is a drop over rsil.
-* vcmi is left floating in power-down. Clamping it put the full supply across
-* the long follower, which leaked 110 nA at ff and 85 C.
+* vcmi is pulled to ground in power-down, and the follower's drain is opened so
+* that it does not leak with the full supply across it. The sink carries 40 uA,
+* because the top plates dump their charge on vcmi at the first sampling phases
+* and a 10 uA sink took five CLK periods to bring vcmi back, which every stage
+* saw as a slowly moving offset.
 XMP4 vg pg vdd vdd sg13_lv_pmos w=6u l=2u               ; 5 uA, as MP1
 XMN5 vg vg vr vss sg13_lv_nmos w=4u l=1u                ; replica of the follower at half its width
 XR2 vr vss vss rppd w=0.5u l=110u                       ; 0.3 V at 5 uA
-XMN6 vdd vg vcmi vss sg13_lv_nmos w=8u l=1u ng=2        ; follower, 10 uA, 1/gm about 3 kohm
-XMN7 vcmi nc x9 vss sg13_lv_nmos w=4u l=1u ng=2         ; 2 units, 10 uA sink
-XMB9 x9 no vss vss sg13_lv_nmos w=4u l=2u ng=2          ; 2 units
+XMPH vfd pd vdd vdd sg13_lv_pmos w=8u l=0.5u            ; header, under 30 mV at 40 uA, long gate against leakage
+XMN6 vfd vg vcmi vss sg13_lv_nmos w=32u l=1u ng=8       ; follower, 40 uA at the replica's density, 1/gm under 1 kohm
+XMC7 vcmi pd vss vss sg13_lv_nmos w=1u l=0.13u          ; ground in power-down, no voltage across it then
+XMN7 vcmi nc x9 vss sg13_lv_nmos w=16u l=1u ng=8        ; 8 units, 40 uA sink
+XMB9 x9 no vss vss sg13_lv_nmos w=16u l=2u ng=8         ; 8 units
 XC1 vcmi vss cap_cmim w=60u l=60u                       ; 5.4 pF, holds vcmi while the top plates load it
 XC2 vcmi vss cap_cmim w=60u l=60u                       ; as XC1
 

@@ -16,8 +16,8 @@ XCSP cmfb outp cap_cmim w=8.1u l=8.1u                   ; 100 fF, about 10 % of 
 XCSN cmfb outn cap_cmim w=8.1u l=8.1u                   ; 100 fF, about 10 % of the stage-1 load
 
 * REFRESH CAPACITORS
-XCRP topp botp cap_cmim w=5.7u l=5.7u                   ; 50 fF, refresh to hold ratio 1/2
-XCRN topn botn cap_cmim w=5.7u l=5.7u                   ; 50 fF, refresh to hold ratio 1/2
+XCRP topp botp cap_cmim w=8.1u l=8.1u                   ; 100 fF, refresh to hold ratio 1, halves a common-mode error each period
+XCRN topn botn cap_cmim w=8.1u l=8.1u                   ; as XCRP
 
 * CHARGE TO VCM AND VBIAS
 XN1 botp charge vcm vss sg13_lv_nmos w=2u l=0.5u        ; 8 kOhm um at 0.57 V slow cold, 0.2 ns with 50 fF

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn cmfb ib vbias rst vdd vss
+.subckt ota inp inn outp outn cmfb ib vbias rst pd vdd vss
 
 * BIAS
 XPB ib ib vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2         ; 5 uA diode, gm/ID 13 so that XP2 keeps 0.17 V
@@ -28,6 +28,16 @@ XN2 outp x1p vss vss sg13_lv_nmos w=6u l=0.35u          ; 35 uA, gm/ID 13, Vgs 0
 XN3 outn x1n vss vss sg13_lv_nmos w=6u l=0.35u          ; 35 uA, gm/ID 13, Vgs 0.4 V leaves room for the cascode
 XP2 outp ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14     ; 35 uA, seven times XPB
 XP3 outn ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14     ; 35 uA, seven times XPB
+
+* POWER-DOWN
+* The bias stops in power-down, and the tail then leaks enough into x1p and x1n
+* to lift them to the supply, which turns the output NMOS fully on against the
+* CMFB's parking switches. The PMOS mirror gates go to VDD and x1 to ground.
+XPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; drives one small gate
+XNI pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XPU ib pdb vdd vdd sg13_lv_pmos w=1u l=0.13u            ; minimum switch, the bias is off whenever pd is high
+XDP x1p pd vss vss sg13_lv_nmos w=0.5u l=0.13u          ; minimum switch, static in power-down
+XDN x1n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * RESET IN SAMPLING
 * The top plates freeze the input pair's gate charge, which includes its gate-drain part, so the

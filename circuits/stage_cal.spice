@@ -1,5 +1,5 @@
 .subckt stage_cal inp inn outp outn vrefp vrefn vcm vcmi ib dh dl q sel0 sel1 pol
-+ ps psb pse pseb pa pab pdk vdd vss wc=9.08 sw=1 scale=4 wboot=8
++ ps psb pse pseb pa pab pdk pd vdd vss wc=9.08 sw=1 scale=4 wboot=8
 
 * SAMPLING SWITCHES
 xbootp inp cfp gp ps psb vdd vss bootstrap wsw={wboot*1u}
@@ -8,7 +8,7 @@ xbootn inn cfn gn ps psb vdd vss bootstrap wsw={wboot*1u}
 * MDAC AND AMPLIFIER
 xmdac inp inn gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi dh dl q sel0 sel1 pol
 + ps psb pse pseb pa pab vdd vss mdac_cal wc={wc} sw={sw}
-xota sumn sump outp outn cmfb ib vbias ps vdd vss ota m={scale}
+xota sumn sump outp outn cmfb ib vbias ps pd vdd vss ota m={scale}
 xcmfb outp outn cmfb vcm vbias pa ps pdk vdd vss cmfb
 
 * SUB-ADC

@@ -77,8 +77,7 @@ Converter runs
 - **Two stages simulated at about 10 CPU-minutes a microsecond** with reltol = 1e-4, and their
   operating point alone took 78 s. With reltol = 1e-3 the transient ran 1.7 times faster and the
   operating point 7 times faster. Converter runs (tran64, convert, wake and the stage runs that give
-  the weights) use reltol = 1e-3 and trtol = 30. The settle and loop benches keep the configuration's
-  1e-4.
+  the weights) use reltol = 1e-3. The settle and loop benches keep the configuration's 1e-4.
 - **Most time points came from the step limit**, not from the edges: with ``tran 0.5n`` ngspice never
   stepped more than 0.5 ns, which gave 200 of the 300 points of a period. Converter runs now limit the
   step to 20 ns and leave the rest to the truncation error.
@@ -86,16 +85,59 @@ Converter runs
   200 ns with the default solver). KLU factors it in a tenth of that, but its operating point failed
   with every gmin and source step while PD was low. With PD held high at the operating point and
   released at 5 ns, KLU converges, and the transient ran twice as fast. Every converter run starts so.
-- **The whole converter still runs at 15 to 17 CPU-minutes a simulated microsecond** once every stage
-  converts (2796 transistors, 10451 equations), five times the plan's 3 minutes. A 64-sample record
-  in one run would take CI past its time, so tran64 converts it in four runs of 16 samples side by
-  side. Each run starts from its own
-  operating point with five warm-up periods, and its sine is advanced by 16 periods a run, so the four
-  runs join into one coherent record. The dither sequence and the clock jitter restart in each run.
-  Even so, the four runs and the three stage runs of tran64, and convert at five corners, do not fit
-  CI, so the whole-converter benches are left out of the configuration until the converter
-  simulates faster. The largest blocks by device count are the comparators (19 of 37 transistors),
-  the three mdac_cal cells (294 each, mostly kit logic cells) and the phase generator (292).
+- **The converter never ran with the trtol we set.** ngspice lowers trtol to 1 for the whole circuit
+  once it holds an XSPICE device, and its log says so in one line ("Reducing trtol to 1 for xspice 'A'
+  devices"). Our converter decks hold the d_cosim logic and its bridges, so every run used trtol = 1,
+  and about 87 % of the accepted and nearly all rejected points fell in the 5 ns after each CLK edge,
+  set by truncation error in the phase generator (raising itl4 from 10 to 30 changed nothing). The
+  converter decks now say ``set xtrtol=7``. A trtol of 30 stopped converter runs and a stage run with
+  "timestep too small" and missed the tolerance check below, so every converter and stage deck now
+  keeps SPICE's default of 7. CLK, PD and logic pin edges went from 100 ps to 300 ps.
+- **Tolerance check.** A 12-period converter run at typical with reltol = 1e-3 and trtol 7 was
+  compared with the same deck at the settle bench's reltol = 1e-4 (default solver, because KLU's
+  operating point fails there at reltol = 1e-4). The stage-1 to stage-3 residues of samples 5 to 10
+  agree within 0.12 LSB at the input, and the three decodable codes are equal. With trtol 30 the
+  residues differed by 0.48 LSB and two of three codes by 1 LSB.
+- **Logic inside the analog blocks** was cut where a leaner circuit does the same job: 8-device static
+  latches for q, SEL and POL in place of sg13g2_dlhq_1, a pab-gated decode in mdac_cal and mdac, the
+  share control of the CMFB from p2 alone (every phase is low while pd is high), 20-device
+  flip-flops and 4-device delay cells in the phase generator. Every analog switch and capacitor is as
+  before. The stage runs' gains agree within 0.054 % and the 24 fragment shifts within 0.22 mV, the
+  decode matches the encoder's rule for all 64 input combinations at tt, ss hot, ss cold and ff cold,
+  and the phase gaps moved by 4 to 60 ps at the five corners.
+
+Simulation cost of the whole converter at typical, from `.option acct` and `rusage all` in two runs of
+12 and 20 periods of the tran64 deck (PD released at 5 ns, every stage converting in the last eight
+periods, which are the ones counted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - MOS devices
+     - accepted points a period
+     - rejected points a period
+     - iterations a point
+     - CPU-min a simulated us
+   * - first circuit, trtol 1 under XSPICE
+     - 2796
+     - 588
+     - 242
+     - 3.6
+     - 14.1
+   * - lean logic, trtol 7, OTA reset
+     - 2468
+     - 251
+     - 86
+     - 4.1
+     - 5.9
+
+The machine was shared with other runs during both, so the CPU figures can be a few percent off;
+the point and iteration counts are exact for these decks. The OTA's power-down clamps came after
+these runs and bring the converter to 2508 devices, which are static while PD is low.
+
+Start-up and power-down
+-----------------------
 
 - **Each residue remembered about 1.7 % of the previous one.** The settle bench's first sample of a
   new input settled flat to a value 20 to 23 mV away from the next sample of the same input, while
@@ -107,7 +149,23 @@ Converter runs
   top plates open, and the input pair's gate-drain charge, which the open top plates freeze on the
   summing nodes, carries that state into the next residue. The OTA now has a reset pin, and an NMOS
   switch shorts x1p to x1n for the whole sampling phase (it opens with ps, 0.5 ns after the top
-  plates). In the same short deck the memory fell from 23.2 mV to 0.04 mV.
+  plates). In the same short deck the memory fell from 23.2 mV to 0.04 mV, and the stage-1 gain
+  measured by the stage runs went from 2.019 to 1.990, because the memory had acted as extra gain
+  while the input stood still.
+- **The first samples of a converter run were off by up to 66 LSB** and the error shrank by only about
+  three times a period, so the second tran64 segment still had 3.5 LSB in its first judged sample.
+  Saving vcmi, the CMFB node and the output common mode showed three causes. vcmi floated in
+  power-down, started near 0.66 V and was pulled down by a 10 uA sink into 10.8 pF, about five
+  periods. The OTA's tail leaked into x1p and x1n with the bias off, which turned the output NMOS fully
+  on against the CMFB's parking switches, so the sense capacitors kept a wrong charge (and the OTAs
+  drew about 8.7 mA from VCM in power-down at typical). A refresh to hold ratio of 1/2 then removed
+  the common-mode error by only a third a period. Now vcmi is grounded in power-down with the
+  follower's drain opened, the follower and sink run at 40 uA, the OTA pulls its PMOS mirror gates to
+  VDD and x1 to ground while PD is high, and the refresh capacitors are 100 fF (ratio 1). vcmi is at
+  0.305 V 150 ns after release. The outputs still leave the parking at about 0.4 V common mode,
+  because the running OTA out-pulls the 2 kohm parking switches while pdk is high, and that error now
+  halves each period. tran64 waits seven periods before its first judged sample.
+
 Open misses
 -----------
 

@@ -22,12 +22,12 @@ First review
      - Full scale of 3Vr/4 to make room for the dither gives 768 levels, 0.60 mV rms of quantization noise and 56.1 dB with the other budget items.
      - serious
      - Full scale is +-Vr. The dither acts only where D_j = 0, so dithered residues stay within +-3Vr/4.
-     - ``tests/test_encoder.py`` (1024 distinct codes from an ideal dithered pipeline). tran64.sndr_db is written but not in CI yet, and model.sndr_db waits for the model.
+     - ``tests/test_encoder.py`` (1024 distinct codes from an ideal dithered pipeline) and tran64.sndr_db in CI. model.sndr_db waits for the model.
    * - 2
      - q and SEL changed on the CLK edge that ends stage j's amplification, so a fragment moved while stage j+1 still sampled.
      - serious
      - The logic changes q, SEL and polarity on the edge that starts stage j's sampling, and mdac_cal latches them (``sg13g2_dlhq_1``, transparent in sampling) when sampling ends.
-     - settle bench (q moves on its edge). tran64, with the logic in d_cosim, is written but not in CI yet.
+     - settle bench (q moves on its edge) and tran64, with the logic in d_cosim, both in CI.
    * - 3
      - A one-pole settling budget at beta*GBW = 32 MHz and 55 degrees needs 66 ns to reach 0.4 mV.
      - serious
@@ -87,7 +87,7 @@ First review
      - About 160 CPU-minutes of converter runs put CI past 30 minutes.
      - minor
      - Converter runs start from an operating point, convert uses 16 conversions, and the CPU time per simulated microsecond is printed.
-     - convert and tran64 print cpu_s_per_us. Both are out of the CI configuration for now, because the converter runs at 15 to 17 CPU-minutes a microsecond (design notes).
+     - tran64 prints its time points, iterations and CPU-minutes a microsecond in CI. convert, which prints cpu_s_per_us, is not in CI yet (design notes).
 
 Second review
 -------------
@@ -130,4 +130,82 @@ Second review
      - No signal carries the dither polarity D_c to the stages, so a -1 window drives the fragment to the wrong sign.
      - serious
      - A polarity pin a calibrated stage (POL[2:0]), latched with q and SEL in mdac_cal.
-     - ``tests/test_encoder.py`` (polarity of the selected fragment) and the settle bench, whose dithered cases use both polarities. tran64, with both polarities from the logic, is written but not in CI yet.
+     - ``tests/test_encoder.py`` (polarity of the selected fragment), the settle bench, whose dithered cases use both polarities, and tran64 in CI, with both polarities from the logic.
+
+Review of the first circuit and of the changed plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The first sample of a new input settled flat 20 to 23 mV from the next sample of the same input.
+     - serious
+     - The OTA's first-stage outputs, which set the input pair's gate-drain charge frozen on the summing nodes, are shorted for the whole sampling phase (design notes, Start-up and power-down).
+     - settle.error_mv at every corner and tran64.sndr_db at typical, both in CI.
+   * - 16
+     - The whole converter simulated at 15 to 17 CPU-minutes a microsecond, so no converter bench was in CI.
+     - serious
+     - trtol 7 in spite of the XSPICE logic, leaner logic in mdac_cal, mdac, cmfb and phases: 5.9 CPU-minutes a microsecond with every stage converting (design notes, Converter runs).
+     - tran64 in CI, with its points, iterations and CPU printed. convert and wake are still outside CI and listed in ``signoff/pending``.
+   * - 17
+     - The OTAs leak in power-down over the analog budget.
+     - serious
+     - The OTA pulls its PMOS mirror gates to VDD and x1 to ground while PD is high, and vcmi is grounded with its follower's drain opened.
+     - wake.pd_current_ua at fast_hot, whose bench is not in CI yet (``signoff/pending``).
+   * - 18
+     - The loop bench uses resistors for the MDAC switches and a bench current mirror.
+     - minor
+     - Not done yet. The loop bench moves to the stage-1 cells with the drawn stage 1.
+     - Listed in ``signoff/pending`` (loop_cells).
+   * - 19
+     - The settle and thresholds operating points failed at slow corners or came from the transient fallback.
+     - minor
+     - The settle deck takes its operating point with PD high, and both decks put 1 Tohm from every node to ground so that capacitor-only nodes have a DC path.
+     - signoff's notes on every settle and thresholds run in CI.
+   * - 20
+     - Converter runs at the first aim of cost left CI near an hour before the other benches.
+     - serious
+     - tran64 runs its four segments and three stage runs four at a time, and signoff's own workers are cut by three to leave it the cores.
+     - CI wall time and each bench's CPU time in the closing notes. convert and wake are not in CI yet.
+   * - 21
+     - Averaging power-down current from its entry counts the turn-off charge.
+     - serious
+     - Rule for the wake bench, whose averaging window still has to follow it.
+     - wake bench, not in CI yet.
+   * - 22
+     - The margins of stages 2 and 4 are never judged on the drawn OTA unit.
+     - serious
+     - Not done yet. The loop bench will break the loops of stages 2 and 4 as well.
+     - Listed in ``signoff/pending`` (loop_cells).
+   * - 23
+     - A 1/32 step from ideal weights needs about 66 calibration cycles, more than the model runs.
+     - serious
+     - The first update takes the whole difference, and the step halves down to 1/32.
+     - Waits for the model.
+   * - 24
+     - A header over the sums, counts and LFSR loses them at every power-down, so no stage-1 window closes.
+     - serious
+     - All calibration state is retained.
+     - Waits for the calibration logic.
+   * - 25
+     - A 64-sample SNDR moves by about 4 dB with the input phase alone.
+     - minor
+     - The model runs on tran64's own record.
+     - Waits for the model.
+   * - 26
+     - Single-unit fragments cannot share the Cf group's centroid.
+     - minor
+     - One centroid for the array, P and N mirrored, every fragment calibrated.
+     - Waits for the stage-1 layout.
+   * - 27
+     - The wake-up budget did not add up with phases that start at the third CLK edge.
+     - minor
+     - The budget counts from that edge, and the CMFB holds nothing through power-down.
+     - wake bench, not in CI yet.

@@ -31,17 +31,20 @@ not met stands in `signoff/pending`.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| OTA phase margin, stage-1 loop | >= 55 deg | 77.6 to 83.8 deg over five corners | `signoff sim signoff/arrpipe.toml loop --corner C` |
-| CMFB phase margin | >= 45 deg | 72.4 to 76.2 deg over five corners | same |
-| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 27.6 mV worst (fast_hot) | `signoff sim signoff/arrpipe.toml thresholds --corner C --samples 20` |
-| Bias start-up | <= 250 ns | 74.7 to 113.2 ns | `signoff sim signoff/arrpipe.toml bias --corner C` |
-| Stage-1 residue error at 45 ns | <= 0.4 mV | 23.2 mV at typical, missed (no value at the slow corners) | `signoff sim signoff/arrpipe.toml settle --corner C` |
+| SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 61.1 dB (SFDR 69.0 dB) | `signoff sim signoff/arrpipe.toml tran64 --corner typical` |
+| Stage-1 residue error at 45 ns | <= 0.4 mV | 0.05 mV (typical), 0.15 mV (slow_cold), 0.13 mV (slow_hot, fast_cold, fast_hot) | `signoff sim signoff/arrpipe.toml settle --corner C` |
+| OTA phase margin, stage-1 loop | >= 55 deg | 80.8 deg at typical | `signoff sim signoff/arrpipe.toml loop --corner typical` |
+| CMFB phase margin | >= 45 deg | 74.4 deg at typical | same |
+| Bias start-up | <= 250 ns | 92.1 ns at typical | `signoff sim signoff/arrpipe.toml bias --corner typical` |
 
-The first four rows were reproduced by the whole `signoff run` of CI (`make check`). The
-whole-converter benches (tran64, convert and wake, in `arrpipe/`) are written but not yet in the
-configuration: the whole converter simulates at 15 to 17 CPU-minutes a microsecond, which does not
-fit CI, so the transistor-level SNDR is not known yet. Every unmet or unbuilt row is listed in
-`signoff/pending`.
+The whole `signoff run` of CI (`make check`) runs every bench above at every corner of its row, and
+the thresholds bench with its 20 fixed-seed samples; its figures are in `build/signoff/arrpipe/`.
+The whole converter simulates at 5.9 CPU-minutes a simulated microsecond with every stage converting
+(2508 devices; see `doc/design_notes.rst`). The convert and wake benches (`benches/converter.toml`)
+are not in the CI configuration yet, so power, the conversion error at the corners, wake-up and
+power-down current are not known yet.
+
+![tran64 spectrum](doc/tran64_spectrum.png)
 
 ## Use
 
@@ -50,7 +53,7 @@ under `PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a
 last line reads SIGNOFF PASS is signed off.
 
 Main job, 64 conversions at the typical corner, printing the SNDR and writing the spectrum to
-`doc/tran64_spectrum.png` (about three CPU-hours at present, in four runs side by side):
+`doc/tran64_spectrum.png` (about 75 CPU-minutes, 20 minutes on four cores):
 
     make tran64
 
@@ -65,8 +68,8 @@ Tests and the whole sign-off run (this is what CI runs):
 | folder | contents |
 |---|---|
 | `circuits/` | one subcircuit a block: ota, cmfb, mdac_cal, mdac, bootstrap, comparator, bias, phases, and the parents stage_cal, stage, flash, arrpipe |
-| `benches/` | ngspice decks (loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen) and `converter.toml`, the configuration of the whole-converter benches |
-| `arrpipe/` | encoder, spectrum and error measures, and the convert and tran64 command benches |
+| `benches/` | ngspice decks (loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen) and `converter.toml`, the configuration of the convert and wake benches, which are not in CI yet |
+| `arrpipe/` | encoder, spectrum, error and run-statistics measures, and the tran64, convert and wake command benches |
 | `rtl/` | q, SEL and polarity generator |
 | `sizing/` | gm/ID and switch-resistance scripts and their tables |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
