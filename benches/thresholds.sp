@@ -1,7 +1,5 @@
 stage-1 comparator thresholds, slow differential ramps
 .option num_threads=1
-* A 1 Tohm shunt on every node gives the capacitor-only nodes a DC path for the operating point.
-.option rshunt=1e12
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}

@@ -132,6 +132,12 @@ periods, which are the ones counted):
      - 4.1
      - 5.9
 
+In CI, tran64 converts four segments of 27 periods and runs the three stage decks, four ngspice runs
+at a time. Its segments took 3379 CPU-seconds (5.2 CPU-minutes a simulated microsecond over whole
+runs, operating point and warm-up included), its stage runs 431 CPU-seconds, and the bench about
+21 minutes of wall time. It gave 61.1 dB SNDR and 69.0 dB SFDR at typical, with stage gains 1.989,
+1.991 and 1.990.
+
 The machine was shared with other runs during both, so the CPU figures can be a few percent off;
 the point and iteration counts are exact for these decks. The OTA's power-down clamps came after
 these runs and bring the converter to 2508 devices, which are static while PD is low.
@@ -169,6 +175,14 @@ Start-up and power-down
 Open misses
 -----------
 
-- **The settle bench's operating point fails at slow_cold and slow_hot** with the default solver, so
-  those runs measure nothing. Holding PD high at the operating point, which cured the converter runs
-  with KLU, did not cure it here (one trial run at slow_cold), so the deck keeps PD low.
+- **The settle bench's operating point failed at slow_cold and slow_hot**, so those runs measured
+  nothing. Operating-point decks at slow_cold showed that the bias and the phase generator converge
+  alone but not together with PD low, that with PD high stage 1 still failed with or without its
+  comparators, bootstrap switches or MDAC, and that KLU made it worse. PD high together with
+  ``.option rshunt=1e12`` (1 Tohm from every node to ground, so that capacitor-only nodes have a DC
+  path) converges, and the settle deck now takes its operating point so and releases PD at 5 ns. It
+  settles to 0.030 to 0.132 mV at the five corners in CI.
+- **One thresholds sample at slow_cold reaches its operating point only through the transient
+  fallback.** The same shunt in that deck made the fallback fail as well ("timestep too small" at
+  slow_cold sample 2), so the deck was put back as it was. Its comparators start with symmetric
+  latches, which is the likely cause; it is still open.

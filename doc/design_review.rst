@@ -167,8 +167,8 @@ Review of the first circuit and of the changed plan
    * - 19
      - The settle and thresholds operating points failed at slow corners or came from the transient fallback.
      - minor
-     - The settle deck takes its operating point with PD high, and both decks put 1 Tohm from every node to ground so that capacitor-only nodes have a DC path.
-     - signoff's notes on every settle and thresholds run in CI.
+     - The settle deck takes its operating point with PD high and puts 1 Tohm from every node to ground, so that capacitor-only nodes have a DC path. The same shunt in the thresholds deck made one slow_cold sample fail its transient fallback too, so that deck is as before and still reaches one operating point through the fallback.
+     - signoff's notes on every settle and thresholds run in CI. The thresholds case stays open (design notes, Open misses).
    * - 20
      - Converter runs at the first aim of cost left CI near an hour before the other benches.
      - serious
