@@ -133,9 +133,9 @@ periods, which are the ones counted):
      - 5.9
 
 In CI, tran64 converts four segments of 27 periods and runs the three stage decks, four ngspice runs
-at a time. Its segments took 3379 CPU-seconds (5.2 CPU-minutes a simulated microsecond over whole
-runs, operating point and warm-up included), its stage runs 431 CPU-seconds, and the bench about
-21 minutes of wall time. It gave 61.1 dB SNDR and 69.0 dB SFDR at typical, with stage gains 1.989,
+at a time. In two CI runs its segments took 3379 and 2935 CPU-seconds (5.2 and 4.5 CPU-minutes a
+simulated microsecond over whole runs, operating point and warm-up included), its stage runs 431 and
+556 CPU-seconds, and the bench about 21 minutes of wall time. The whole CI run took 31 minutes. It gave 61.1 dB SNDR and 69.0 dB SFDR at typical, with stage gains 1.989,
 1.991 and 1.990.
 
 The machine was shared with other runs during both, so the CPU figures can be a few percent off;

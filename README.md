@@ -36,7 +36,7 @@ every row that is not met stands in `signoff/pending`.
 | Stage-1 residue error at 45 ns | <= 0.4 mV | 0.030 to 0.132 mV over five corners | settle |
 | OTA phase margin, stage-1 loop | >= 55 deg | 77.4 to 83.6 deg over five corners | loop |
 | CMFB phase margin | >= 45 deg | 72.3 to 76.2 deg over five corners | loop |
-| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 27.6 mV worst (fast_hot), from the previous CI run; the comparator and its deck have not changed since | thresholds |
+| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 1.4 to 27.6 mV over 100 runs (five corners), worst at fast_hot | thresholds |
 | Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias |
 
 One bench and corner runs alone with `signoff sim signoff/arrpipe.toml BENCH --corner CORNER`. The
