@@ -40,8 +40,8 @@ every row that is not met stands in `signoff/pending`.
 | Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias |
 
 One bench and corner runs alone with `signoff sim signoff/arrpipe.toml BENCH --corner CORNER`. The
-whole converter simulates at 5.9 CPU-minutes a simulated microsecond with every stage converting
-(2508 devices, see `doc/design_notes.rst`). The convert and wake benches (`benches/converter.toml`)
+whole converter (schematic, 2508 devices) simulates at 5.9 CPU-minutes a simulated microsecond with
+every stage converting, from two timing runs of the tran64 deck at typical (see `doc/design_notes.rst`). The convert and wake benches (`benches/converter.toml`)
 are not in the CI configuration yet, so power, the conversion error at the corners, wake-up and
 power-down current are not known yet.
 
