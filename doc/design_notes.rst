@@ -105,6 +105,15 @@ Converter runs
   before. The stage runs' gains agree within 0.054 % and the 24 fragment shifts within 0.22 mV, the
   decode matches the encoder's rule for all 64 input combinations at tt, ss hot, ss cold and ff cold,
   and the phase gaps moved by 4 to 60 ps at the five corners.
+- **The first two-inverter delay cell ran slow.** A long NMOS in its first inverter also slowed the
+  edge that sets the delay, so the cell was about 30 ps slow at typical and 16 % fast at ss and
+  -20 C against the kit delay pair, which widened the gap by 56 ps. The first inverter now has a
+  1.22 um PMOS and a 0.5 um NMOS, within -7 % to +10 % of the kit pair at the corners.
+- **The new flip-flops load the shared ck and ckb**, which puts CLK to phase 25 to 75 ps later than
+  with the kit flip-flops. We kept it rather than give each flip-flop its own clock buffers. Since
+  ck lags ckb by one inverter, both PMOS pass gates conduct briefly after each rising edge; the path
+  to the next flip-flop is three stages, and release timing is unchanged at the five corners, but
+  that race was not stressed on its own.
 
 Simulation cost of the whole converter at typical, from `.option acct` and `rusage all` in two runs of
 12 and 20 periods of the tran64 deck (PD released at 5 ns, every stage converting in the last eight
