@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/arrpipe.toml
-CONVERTER := benches/converter.toml
 RTL := rtl/arrpipe_qgen.sv
 DRAWN := $(filter-out sg13,$(basename $(notdir $(wildcard layout/*.py))))
 ANALOG := $(filter-out $(CONFIG) signoff/arrpipe.limits.toml,$(wildcard signoff/*.toml))

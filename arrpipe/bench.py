@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,6 +12,7 @@ from . import levels
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = ["stage_cal", "stage", "flash", "arrpipe"]
 EDGE = 300e-12              # CLK and logic edges at the pins
+WORKERS = 4                 # ngspice runs of one bench at once, beside signoff's own workers
 
 
 class Corner:
@@ -67,8 +69,8 @@ def pwl_clock(name, node, edges, vdd):
     level = 0.0
     for edge in edges:
         new = vdd if level == 0 else 0.0
-        points.append(f"{edge - EDGE / 2:.6e} {level:g}")
-        points.append(f"{edge + EDGE / 2:.6e} {new:g}")
+        points.append(f"{edge - EDGE / 2:.10e} {level:g}")
+        points.append(f"{edge + EDGE / 2:.10e} {new:g}")
         level = new
     body = "\n+ ".join(points)
     return f"v{name} {node}_source 0 pwl(\n+ {body})\nr{name} {node}_source {node} 50\n"
@@ -78,8 +80,8 @@ def pwl_steps(name, node, times, values, rise=EDGE, resistance=50):
     """PWL of a level that steps at the given times."""
     points = [f"0 {values[0]:g}"]
     for time, before, after in zip(times, values[:-1], values[1:]):
-        points.append(f"{time:.6e} {before:g}")
-        points.append(f"{time + rise:.6e} {after:g}")
+        points.append(f"{time:.10e} {before:g}")
+        points.append(f"{time + rise:.10e} {after:g}")
     body = "\n+ ".join(points)
     return f"v{name} {node}_source 0 pwl(\n+ {body})\nr{name} {node}_source {node} {resistance}\n"
 
@@ -117,3 +119,9 @@ def run(deck_text, folder, name):
         detail = problems[0] if problems else f"exit code {returncode}"
         raise SystemExit(f"{name}: ngspice failed ({detail}); see {log}")
     return cpu
+
+
+def run_all(runs, workers=WORKERS):
+    """Run (folder, deck, name) jobs, at most `workers` at a time, in the order given; CPU seconds of each."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(job[1], job[0], job[2]), runs))

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import bench, converter, fit, levels, stages, supply, waves
+from . import bench, converter, fit, levels, stages, stats, supply, waves
 
 WARM = 5                    # the phases start about three CLK periods after the operating point
 SAMPLES = 16
@@ -12,14 +12,19 @@ AMPLITUDE = levels.VR * 10 ** (-0.5 / 20)     # V differential
 
 def main():
     corner = bench.Corner()
-    weights, gains, _, stage_cpu = stages.weights(corner, corner.folder)
-    print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
-
     frequency = CYCLES / SAMPLES * levels.FS
     periods = WARM + SAMPLES + levels.LATENCY + 1
     text = converter.deck(corner, converter.sine_input(AMPLITUDE, frequency), periods, bench.power_up(corner.vdd))
-    cpu = bench.run(text, corner.folder / "converter", "converter")
-    columns = waves.read(corner.folder / "converter" / "converter.txt")
+    work = corner.folder / "converter"
+    stage_jobs = stages.jobs(corner, corner.folder)
+
+    # the converter run is the longest, so it starts first
+    runs = [(work, text, "converter")] + [(folder, deck, "stage") for folder, deck, _ in stage_jobs]
+    cpu = bench.run_all(runs)
+    weights, gains, _ = stages.weights_from_runs(corner, stage_jobs)
+    print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
+
+    columns = waves.read(work / "converter.txt")
     record = converter.decode(columns, corner.vdd, converter.sample_times(WARM, SAMPLES))
     codes = converter.codes(record, weights)
     reference = AMPLITUDE / levels.LSB * np.sin(2 * np.pi * frequency * record.edges)
@@ -27,15 +32,23 @@ def main():
 
     start = converter.START + WARM * levels.PERIOD
     stop = start + SAMPLES * levels.PERIOD
-    currents = [-supply.mean_current(columns["time"], columns[f"i({source})"], start, stop)
+    time = columns["time"]
+    currents = [-supply.mean_current(time, columns[f"i({source})"], start, stop)
                 for source in converter.SUPPLY_SOURCES]
+    logic = -supply.mean_current(time, columns[f"i({converter.LOGIC_SOURCE})"], start, stop)
+    run_stats = stats.read((work / "converter.log").read_text(errors="replace"))
     simulated = periods * levels.PERIOD * 1e6
+
     print("codes: " + " ".join(f"{code:g}" for code in codes))
     print(f"max_error_lsb = {error:.3f}")
-    print(f"power_mw = {supply.power(corner.vdd, currents) * 1e3:.4f}")
+    print(f"power_mw = {supply.power(corner.vdd, currents + [logic]) * 1e3:.4f}")
+    print(f"analog_power_mw = {supply.power(corner.vdd, currents) * 1e3:.4f}")
+    print(f"pin_buffer_power_mw = {supply.power(corner.vdd, [logic]) * 1e3:.4f}")
     print(f"supply_ma = {currents[0] * 1e3:.4f}")
-    print(f"cpu_s_per_us = {cpu / simulated:.1f}")
-    print(f"stage_cpu_s = {stage_cpu:.1f}")
+    print(f"cpu_min_per_us = {cpu[0] / 60 / simulated:.2f}")
+    print(f"iterations_per_point = {run_stats.iterations_per_point:.2f}")
+    print(f"converter_cpu_s = {cpu[0]:.0f}")
+    print(f"stage_cpu_s = {sum(cpu[1:]):.0f}")
 
 
 if __name__ == "__main__":

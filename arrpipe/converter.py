@@ -12,6 +12,7 @@ DECISION_PINS = [f"d{stage}{side}" for stage in range(1, 9) for side in "hl"]
 FLASH_PINS = ["f1", "f2", "f3"]
 XTRTOL = 7                  # trtol with the XSPICE logic in the circuit
 SUPPLY_SOURCES = ["vsupply", "vvrefp", "vvrefn", "vvcm"]
+LOGIC_SOURCE = "vlogic"      # the pin buffers that stand in for the logic's drivers
 
 
 @dataclass
@@ -28,14 +29,14 @@ class Record:
 LOGIC_ORDER = ["q3", "q2", "q1", "sel3b", "sel3a", "sel2b", "sel2a", "sel1b", "sel1a", "pol3", "pol2", "pol1"]
 
 
-def logic():
-    """q, SEL and polarity generator in Icarus, driving the pins through kit buffers."""
+def logic(vdd):
+    """q, SEL and polarity generator in Icarus, driving the pins through kit buffers on their own supply."""
     vvp = bench.ROOT / "build" / "rtl" / "arrpipe_qgen.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing; run make rtl")
     digital = " ".join(f"{pin}_logic" for pin in LOGIC_ORDER)
     bridged = " ".join(f"{pin}_bridge" for pin in LOGIC_ORDER)
-    buffers = "\n".join(f"xbuf_{pin} {pin} {pin}_bridge vdd 0 sg13g2_buf_1" for pin in LOGIC_ORDER)
+    buffers = "\n".join(f"xbuf_{pin} {pin} {pin}_bridge vddl 0 sg13g2_buf_1" for pin in LOGIC_ORDER)
     return f"""
 * CALIBRATION LOGIC (q, SEL and polarity)
 * One bridge threshold at mid-rail, so that Icarus never sees an unknown level as an extra edge.
@@ -45,6 +46,7 @@ alogic [clk_logic rst_n_logic] [{digital}] null qgen
 .model qgen d_cosim simulation="ivlng" delay=1n sim_args=["{vvp}"]
 adrive [{digital}] [{bridged}] pin_bridge
 .model pin_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise={bench.EDGE:.3g} t_fall={bench.EDGE:.3g})
+{LOGIC_SOURCE} vddl 0 {vdd}
 {buffers}
 """
 
@@ -57,7 +59,7 @@ def deck(corner, input_lines, periods, pd_lines, edges=None, stop=None, step_lim
     pins = " ".join(["vdd", "0", "inp", "inn", "vrefp", "vrefn", "vcm", "clk", "pd"]
                     + DITHER_PINS + DECISION_PINS + FLASH_PINS)
     saved = ["v(xadc.p1e)", "v(clk)", "v(pd)"] + [f"v({pin})" for pin in DITHER_PINS + DECISION_PINS + FLASH_PINS]
-    saved += [f"i({source})" for source in SUPPLY_SOURCES]
+    saved += [f"i({source})" for source in SUPPLY_SOURCES + [LOGIC_SOURCE]]
     return f"""arrpipe whole-converter transient
 .option num_threads=1 acct
 {bench.includes(corner)}
@@ -69,7 +71,7 @@ def deck(corner, input_lines, periods, pd_lines, edges=None, stop=None, step_lim
 {pd_lines}
 vrst rst_n_source 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.1n 0 10n 0 10.1n {corner.vdd})
 rrst rst_n_source rst_n 100
-{logic()}
+{logic(corner.vdd)}
 * CONVERTER
 xadc {pins} arrpipe
 

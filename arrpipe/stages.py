@@ -1,7 +1,5 @@
 """Stage simulations that give the fragment weights of the calibrated stages."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from . import bench, encoder, levels, waves
@@ -127,7 +125,6 @@ def weights_from_runs(corner, stage_jobs):
 def weights(corner, folder):
     """Weights of stages 1 to 3, one simulation each, run side by side; returns weights and CPU seconds."""
     stage_jobs = jobs(corner, folder)
-    with ThreadPoolExecutor(max_workers=len(stage_jobs)) as pool:
-        cpu = sum(pool.map(lambda job: bench.run(job[1], job[0], "stage"), stage_jobs))
+    cpu = sum(bench.run_all([(work, text, "stage") for work, text, _ in stage_jobs]))
     found, gains, shifts = weights_from_runs(corner, stage_jobs)
     return found, gains, shifts, cpu

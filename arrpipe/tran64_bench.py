@@ -8,7 +8,6 @@ import copy
 import os
 import pathlib
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,7 +16,6 @@ from . import bench, converter, levels, spectrum, stages, stats, waves
 WARM = 7                    # phases from the third CLK period, then the common-mode start-up
 SAMPLES = 64
 SEGMENTS = 4
-WORKERS = 4                 # ngspice runs at once, beside signoff's own workers
 CYCLES = 31
 AMPLITUDE = levels.VR * 10 ** (-0.5 / 20)
 
@@ -46,8 +44,7 @@ def main():
     # longest runs first, so that the stage runs fill in behind them
     runs = [(work, text, "converter") for work, text, _ in segments]
     runs += [(work, text, "stage") for work, text, _ in stage_jobs]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        cpu = list(pool.map(lambda run: bench.run(run[1], run[0], run[2]), runs))
+    cpu = bench.run_all(runs)
     converter_cpu = sum(cpu[:SEGMENTS])
     stage_cpu = sum(cpu[SEGMENTS:])
 

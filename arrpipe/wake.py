@@ -5,20 +5,20 @@ import numpy as np
 from . import levels
 
 
-def settled_code(codes, count=10):
+def settled_code(codes, count=5):
     codes = np.asarray(codes, dtype=float)
     if codes.size < count:
         raise ValueError(f"need {count} codes before power-down, got {codes.size}")
     return float(np.median(codes[-count:]))
 
 
-def figures(edges, codes, windows, settled, period=levels.PERIOD, latency=levels.LATENCY, wait=1e-6):
+def figures(edges, codes, windows, settled, period=levels.PERIOD, latency=levels.LATENCY, wait=1e-6, minimum=4):
     """Error and wake-up time over the converting windows after each release.
 
     edges: sampling edge of each code; windows: (release, end) of each converting
     interval, end being the next power-down entry or the end of the run. A code is
     judged when it leaves the converter (edge + latency periods) at least wait after
-    its release. Returns (error_lsb, wake_s); wake_s is inf where a window never settles.
+    its release, and every window must have at least `minimum` judged codes. Returns (error_lsb, wake_s); wake_s is inf where a window never settles.
     """
     edges = np.asarray(edges, dtype=float)
     codes = np.asarray(codes, dtype=float)
@@ -36,8 +36,9 @@ def figures(edges, codes, windows, settled, period=levels.PERIOD, latency=levels
             raise ValueError("window ends before its release")
         inside = (edges > release) & (edges < end)
         judged = inside & (edges + latency * period >= release + wait)
-        if not np.any(judged):
-            raise ValueError(f"no code leaves the converter in the window after {release:g} s")
+        if np.count_nonzero(judged) < minimum:
+            raise ValueError(f"{np.count_nonzero(judged)} codes leave the converter in the window after "
+                             f"{release:g} s, {minimum} needed")
         deviation = np.abs(codes - settled)
         error = max(error, float(deviation[judged].max()))
 

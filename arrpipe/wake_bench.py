@@ -1,74 +1,120 @@
-"""wake bench: two power-down cycles with a DC input at 75 % of full scale."""
+"""wake bench: two power-down cycles as two runs side by side, DC input at 75 % of full scale.
+
+The first run stops CLK for a 1 ms power-down and releases PD in the first half of a CLK period,
+the second keeps CLK running through a 2 us power-down and releases PD in its second half.
+"""
+
+import math
 
 import numpy as np
 
-from . import bench, converter, levels, stages, supply, waves, wake
+from . import bench, converter, levels, stages, stats, supply, waves, wake
 
 INPUT = 0.75 * levels.VR            # V differential
-SETTLED = 25                        # CLK periods before the first power-down
-LONG_OFF = 1e-3                     # CLK stopped
-BETWEEN = 20                        # periods converted between the power-downs
-SHORT_OFF = 100                     # periods of the second power-down, CLK running
-AFTER = 22                          # periods converted after the second release
+WARM = 7                            # as tran64: phases and common mode settle first
+SETTLED = 5                         # codes converted before power-down, their median is the settled code
+BEFORE = WARM + SETTLED + levels.LATENCY
+LONG_OFF = 1e-3
+SHORT_OFF = 2e-6
+AFTER = 1.4e-6                      # converting after each release
+QUIET_STEP = 1e-6                   # step limit of the 1 ms run, whose quiet interval needs few points
+WINDOWS = {"long": 100e-6, "short": 1e-6}       # PD current averaged over the end of each power-down
 
 
-def timeline(seed):
-    """CLK edges and the PD entry and release times."""
-    first = bench.clock_edges(converter.START, SETTLED, seed)
-    entry_long = converter.START + SETTLED * levels.PERIOD + 5e-9
-    restart = entry_long + LONG_OFF
-    second = bench.clock_edges(restart, BETWEEN + SHORT_OFF + AFTER + 1, seed + 1)
-    # first release in the first half of a CLK period, second one in the second half
-    release_long = restart + 20e-9
-    entry_short = restart + (BETWEEN + 1) * levels.PERIOD + 30e-9
-    release_short = restart + (BETWEEN + 1 + SHORT_OFF) * levels.PERIOD + 70e-9
-    stop = restart + (BETWEEN + SHORT_OFF + AFTER + 1) * levels.PERIOD
-    return np.concatenate([first, second]), (entry_long, release_long, entry_short, release_short), restart, stop
+def timeline(kind, seed):
+    """CLK edges, PD entry and release, and the end of the run."""
+    first = bench.clock_edges(converter.START, BEFORE, seed)
+    if kind == "long":
+        # CLK stops low after its last falling edge, PD rises, and both come back 1 ms later
+        entry = converter.START + BEFORE * levels.PERIOD + 5e-9
+        restart = entry + LONG_OFF
+        release = restart + 20e-9
+        stop = release + AFTER
+        second = bench.clock_edges(restart, math.ceil((stop - restart) / levels.PERIOD) + 1, seed + 1)
+        return np.concatenate([first, second]), entry, release, stop
+    # CLK keeps running; PD rises 30 ns into a period and falls 70 ns into one
+    entry = converter.START + BEFORE * levels.PERIOD + 30e-9
+    periods = BEFORE + round(SHORT_OFF / levels.PERIOD)
+    release = converter.START + periods * levels.PERIOD + 70e-9
+    stop = release + AFTER
+    edges = bench.clock_edges(converter.START, math.ceil((stop - converter.START) / levels.PERIOD) + 1, seed)
+    return edges, entry, release, stop
 
 
-def main():
-    corner = bench.Corner()
-    weights, gains, _, stage_cpu = stages.weights(corner, corner.folder)
-    print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
+def run_deck(corner, kind):
+    edges, entry, release, stop = timeline(kind, corner.seed)
+    pd_lines = bench.pwl_steps("pd", "pd", [5e-9, entry, release], [corner.vdd, 0, corner.vdd, 0])
+    step = QUIET_STEP if kind == "long" else 20e-9
+    text = converter.deck(corner, converter.dc_input(INPUT), 0, pd_lines, edges=edges, stop=stop, step_limit=step)
+    return text, edges, entry, release, stop
 
-    edges, (entry_long, release_long, entry_short, release_short), restart, stop = timeline(corner.seed)
-    pd_lines = bench.pwl_steps("pd", "pd", [5e-9, entry_long, release_long, entry_short, release_short],
-                               [corner.vdd, 0, corner.vdd, 0, corner.vdd, 0])
-    text = converter.deck(corner, converter.dc_input(INPUT), 0, pd_lines, edges=edges, stop=stop, step_limit=1e-6)
-    cpu = bench.run(text, corner.folder / "converter", "converter")
-    columns = waves.read(corner.folder / "converter" / "converter.txt")
 
-    # samples: falling CLK edges at which the converter was sampling
+def judge(corner, work, weights, edges, entry, release, stop):
+    """Settled code, codes after release, error and wake-up time, and the power-down currents."""
+    columns = waves.read(work / "converter.txt")
+    time = columns["time"]
+
+    # samples: falling CLK edges at which stage 1 was sampling, whose decisions all lie inside the run
     falls = edges[1::2]
     falls_p1e = waves.crossings(columns, "v(xadc.p1e)", corner.vdd / 2, rising=False)
     taken = np.array([np.min(np.abs(falls_p1e - fall)) < levels.PERIOD / 8 for fall in falls])
     last = stop - (levels.LATENCY + 0.5) * levels.PERIOD
-    nominal = falls[taken & (falls < last)]
-    record = converter.decode(columns, corner.vdd, nominal)
+    record = converter.decode(columns, corner.vdd, falls[taken & (falls < last)])
     codes = converter.codes(record, weights)
 
-    before = codes[record.edges < entry_long]
-    settled = wake.settled_code(before)
-    windows = [(release_long, entry_short), (release_short, stop)]
-    error, wake_time = wake.figures(record.edges, codes, windows, settled)
+    finished = record.edges < entry - (levels.LATENCY + 0.5) * levels.PERIOD
+    settled = wake.settled_code(codes[finished], SETTLED)
+    error, wake_time = wake.figures(record.edges, codes, [(release, stop)], settled)
 
-    time = columns["time"]
-    currents = []
-    for entry, release in ((entry_long, release_long), (entry_short, release_short)):
-        # the first microsecond after entry discharges the phase lines and decoupling
-        currents.append(-supply.mean_current(time, columns["i(vsupply)"], entry + 1e-6, release))
-    pd_current = max(currents)
+    window = WINDOWS["long"] if release - entry > 10e-6 else WINDOWS["short"]
+    start = release - window
+    analog = [supply.mean_current(time, columns[f"i({source})"], start, release)
+              for source in converter.SUPPLY_SOURCES]
+    pd_current = sum(abs(value) for value in analog)
+    supply_mean = -supply.mean_current(time, columns["i(vsupply)"], start, release)
+    # charge drawn from VDD at entry, above the power-down current
+    entry_charge = (-supply.mean_current(time, columns["i(vsupply)"], entry, start) - supply_mean) * (start - entry)
+    buffers = -supply.mean_current(time, columns[f"i({converter.LOGIC_SOURCE})"], start, release)
+    after = codes[record.edges > release]
+    return settled, after, error, wake_time, pd_current, entry_charge, buffers
 
-    print("settled code: " + f"{settled:g}")
-    print("codes after release: " + " ".join(f"{code:g}" for code in codes[record.edges > release_long][:24]))
-    print(f"error_lsb = {error:.3f}")
+
+def main():
+    corner = bench.Corner()
+    runs = []
+    for kind in ("long", "short"):
+        text, edges, entry, release, stop = run_deck(corner, kind)
+        runs.append((kind, corner.folder / f"wake_{kind}", text, edges, entry, release, stop))
+    stage_jobs = stages.jobs(corner, corner.folder)
+
+    jobs = [(work, text, "converter") for _, work, text, *_ in runs]
+    jobs += [(work, text, "stage") for work, text, _ in stage_jobs]
+    cpu = bench.run_all(jobs)
+    weights, gains, _ = stages.weights_from_runs(corner, stage_jobs)
+    print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
+
+    errors, wakes, currents = [], [], []
+    for index, (kind, work, _, edges, entry, release, stop) in enumerate(runs):
+        settled, after, error, wake_time, pd_current, entry_charge, buffers = judge(
+            corner, work, weights, edges, entry, release, stop)
+        run_stats = stats.read((work / "converter.log").read_text(errors="replace"))
+        errors.append(error)
+        wakes.append(wake_time)
+        currents.append(pd_current)
+        print(f"{kind}: settled code {settled:g}; codes after release: " + " ".join(f"{code:g}" for code in after))
+        print(f"error_lsb_{kind} = {error:.3f}")
+        print(f"pd_current_analog_ua_{kind} = {pd_current * 1e6:.3f}")
+        print(f"entry_charge_pc_{kind} = {entry_charge * 1e12:.2f}")
+        print(f"pin_buffer_current_ua_{kind} = {buffers * 1e6:.3f}")
+        print(f"converter_cpu_s_{kind} = {cpu[index]:.0f}")
+        print(f"accepted_points_{kind} = {run_stats.accepted}")
+
+    wake_time = max(wakes)
+    print(f"error_lsb = {max(errors):.3f}")
     print("wake_us = " + (f"{wake_time * 1e6:.3f}" if np.isfinite(wake_time) else "never"))
-    # pd_current_ua waits for the leakage of the retained logic, which is not built yet
-    print(f"pd_current_analog_ua = {pd_current * 1e6:.3f}")
-    print(f"pd_current_clock_stopped_ua = {currents[0] * 1e6:.3f}")
-    print(f"pd_current_clock_running_ua = {currents[1] * 1e6:.3f}")
-    print(f"cpu_s = {cpu:.0f}")
-    print(f"stage_cpu_s = {stage_cpu:.1f}")
+    # pd_current_ua adds the retained logic's leakage and clock current, so it waits for the logic
+    print(f"pd_current_analog_ua = {max(currents) * 1e6:.3f}")
+    print(f"stage_cpu_s = {sum(cpu[len(runs):]):.0f}")
 
 
 if __name__ == "__main__":

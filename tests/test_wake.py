@@ -40,11 +40,20 @@ def test_never_settles():
     assert wake_time == np.inf
 
 
-def test_settled_code_is_median_of_last_ten():
-    assert wake.settled_code([0, 0, 9, 1, 1, 1, 1, 2, 2, 2, 2, 50]) == 2.0
-    assert wake.settled_code([9, 9, 9, 1, 1, 1, 1, 1, 1, 2, 2, 2]) == 1.0
+def test_settled_code_is_median_of_last_five():
+    assert wake.settled_code([0, 0, 9, 1, 1, 2, 2, 2, 50]) == 2.0
+    assert wake.settled_code([5, 5, 1, 1, 1, 2, 2]) == 1.0
+    assert wake.settled_code([5, 5, 2, 2, 2, 1, 1]) == 2.0
     with pytest.raises(ValueError):
-        wake.settled_code([1, 2, 3])
+        wake.settled_code([1, 2, 3, 4])
+
+
+def test_four_judged_codes_needed():
+    # edges 0.05 + k * 0.1 us after release; k = 5 .. 8 leave 1 us or more after it
+    edges, codes = record(2e-6, [0] * 9)
+    assert wake.figures(edges, codes, [(2e-6, 4e-6)], 300.0, PERIOD) == (0.0, pytest.approx(50e-9))
+    with pytest.raises(ValueError):
+        wake.figures(edges[:8], codes[:8], [(2e-6, 4e-6)], 300.0, PERIOD)
 
 
 def test_window_without_codes_fails():
