@@ -16,8 +16,8 @@ XPT tail control vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3  ; 7.5 uA under common-mo
 XPF tail ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3       ; 7.5 uA fixed, halves the common-mode loop gain
 
 * INPUT PAIR AND CASCODED LOADS
-XI1 x1p inp tail tail sg13_lv_pmos w=17u l=0.5u         ; gm/ID 18, gm/gds near 140 for the mid-swing gain
-XI2 x1n inn tail tail sg13_lv_pmos w=17u l=0.5u         ; gm/ID 18, gm/gds near 140 for the mid-swing gain
+XI1 x1p inp tail tail sg13_lv_pmos w=17u l=0.5u ng=4    ; gm/ID 18, gm/gds near 140 for the mid-swing gain, fingers for a common centroid
+XI2 x1n inn tail tail sg13_lv_pmos w=17u l=0.5u ng=4    ; gm/ID 18, gm/gds near 140 for the mid-swing gain, fingers for a common centroid
 XC1 x1p ncasc y1p vss sg13_lv_nmos w=3u l=0.5u          ; gm/ID 16, Vdsat 0.13 V
 XC2 x1n ncasc y1n vss sg13_lv_nmos w=3u l=0.5u          ; gm/ID 16, Vdsat 0.13 V
 XL1 y1p nbias vss vss sg13_lv_nmos w=3.75u l=1u ng=3    ; 7.5 uA, gm/ID 14, Vdsat 0.14 V
@@ -50,13 +50,5 @@ XRZ1 x1p zp vss rppd w=0.5u l=9.3u                      ; 5 kOhm, zero near the 
 XRZ2 x1n zn vss rppd w=0.5u l=9.3u                      ; 5 kOhm, zero near the output pole
 XCC1 outp zp cap_cmim w=8.5u l=8.5u                     ; 0.11 pF, beta*GBW above 50 MHz at m=4
 XCC2 outn zn cap_cmim w=8.5u l=8.5u                     ; 0.11 pF, beta*GBW above 50 MHz at m=4
-
-* WIRE LOADS
-XW1 x1p vss cparasitic c=5f
-XW2 x1n vss cparasitic c=5f
-XW3 outp vss cparasitic c=8f
-XW4 outn vss cparasitic c=8f
-XW5 tail vss cparasitic c=4f
-XW6 control vss cparasitic c=3f
 
 .ends ota

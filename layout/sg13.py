@@ -118,3 +118,93 @@ def png(gds, path, width=640):
     box = view.box()
     height = max(1, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(path, width, height)
+
+
+# WIRING
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+# half sizes of a cut, and of the landing pads in x and y; horizontal metals (Metal2, Metal4) get pads
+# long in x and vertical ones (Metal3, Metal5) long in y, each of at least the 0.144 um2 minimum area
+CUT_HALF = {"Via1": 0.095, "Via2": 0.095, "Via3": 0.095, "Via4": 0.095, "TopVia1": 0.21}
+PAD_HALF = {"Metal1": (0.15, 0.15), "Metal2": (0.25, 0.15), "Metal3": (0.15, 0.25), "Metal4": (0.25, 0.15),
+            "Metal5": (0.15, 0.25), "TopMetal1": (0.82, 0.82)}
+
+
+def via(cell, x, y, bottom, top):
+    """A stack of single cuts from `bottom` up to `top` centred at (x, y), with a pad on every metal."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for lower, upper in zip(levels, levels[1:]):
+        cut = CUT[lower]
+        h = CUT_HALF[cut]
+        rect(cell, cut, x - h, y - h, x + h, y + h)
+    for metal in levels:
+        hx, hy = PAD_HALF[metal]
+        if metal == "Metal5" and "TopMetal1" in levels:
+            hx = hy = 0.31  # TopVia1 needs 0.1 um of Metal5 around it
+        rect(cell, metal, x - hx, y - hy, x + hx, y + hy)
+
+
+def hline(cell, metal, x0, x1, y, width=0.3):
+    """A horizontal wire of `width` centred on y."""
+    rect(cell, metal, x0, y - width / 2, x1, y + width / 2)
+
+
+def vline(cell, metal, x, y0, y1, width=0.3):
+    """A vertical wire of `width` centred on x."""
+    rect(cell, metal, x - width / 2, y0, x + width / 2, y1)
+
+
+def _um(value):
+    return f"{round(value, 3)}u"
+
+
+class Mos:
+    """A MOS PCell placed at (x, y), with its source/drain strips and gate fingers in the parent's coordinates.
+
+    strips[i] is the centre x of the i-th Metal1 strip from the left, fingers[j] the (x0, x1) of the j-th gate;
+    the active area spans y0 to y1 and the poly 0.18 um beyond.
+    """
+
+    def __init__(self, cell, kind, x, y, w, l, ng=1):
+        self.cell = cell
+        dev = device(kind, w=_um(w), l=_um(l), ng=ng)
+        place(cell, dev, x, y)
+        boxes = {}
+        for p in dev.polygons:
+            (bx0, by0), (bx1, by1) = p.bounding_box()
+            boxes.setdefault((p.layer, p.datatype), set()).add((round(bx0, 3), round(by0, 3), round(bx1, 3), round(by1, 3)))
+        active = max(boxes[LAYER["Activ"]], key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.x0, self.y0, self.x1, self.y1 = x + active[0], y + active[1], x + active[2], y + active[3]
+        self.strips = sorted({round(x + (b[0] + b[2]) / 2, 3) for b in boxes[LAYER["Metal1"]]})
+        self.fingers = sorted({(round(x + b[0], 3), round(x + b[2], 3)) for b in boxes[LAYER["GatPoly"]]})
+
+    def gate(self, first, last=None, side="bottom"):
+        """Poly bar joining fingers first..last beyond the active area, a contact on each finger and a
+        Metal1 bar over it; returns the Metal1 bar as (x0, y0, x1, y1)."""
+        last = first if last is None else last
+        fx0, fx1 = self.fingers[first][0], self.fingers[last][1]
+        centre = (fx0 + fx1) / 2
+        fx0, fx1 = min(fx0, centre - 0.15), max(fx1, centre + 0.15)
+        if side == "bottom":
+            py0, py1, my0, my1 = self.y0 - 0.6, self.y0 - 0.18, self.y0 - 0.6, self.y0 - 0.3
+        else:
+            py0, py1, my0, my1 = self.y1 + 0.18, self.y1 + 0.6, self.y1 + 0.3, self.y1 + 0.6
+        rect(self.cell, "GatPoly", fx0, py0, fx1, py1)
+        for gx0, gx1 in self.fingers[first:last + 1]:
+            c = (gx0 + gx1) / 2
+            rect(self.cell, "Cont", c - 0.08, my0 + 0.07, c + 0.08, my0 + 0.23)
+        rect(self.cell, "Metal1", fx0, my0, fx1, my1)
+        return fx0, my0, fx1, my1
+
+    def extend(self, strips, y):
+        """Metal1 strips carried from the active area to y."""
+        for i in strips:
+            x = self.strips[i]
+            rect(self.cell, "Metal1", x - 0.08, min(y, self.y0), x + 0.08, max(y, self.y1))
+
+    def strap(self, strips, y, top="Metal2"):
+        """A via stack from each listed strip up to `top` at height y; returns the span of their centres."""
+        for i in strips:
+            via(self.cell, self.strips[i], y, "Metal1", top)
+        xs = [self.strips[i] for i in strips]
+        return min(xs), max(xs)
