@@ -47,11 +47,4 @@ XP10 outn pdb vcm vdd sg13_lv_pmos w=4u l=0.5u
 XN11 cmfb pd vbias vss sg13_lv_nmos w=1u l=0.5u
 XP11 cmfb pdb vbias vdd sg13_lv_pmos w=1u l=0.5u
 
-* WIRE LOADS
-XW1 cmfb vss cparasitic c=6f
-XW2 topp vss cparasitic c=2f
-XW3 topn vss cparasitic c=2f
-XW4 botp vss cparasitic c=3f
-XW5 botn vss cparasitic c=3f
-
 .ends cmfb

@@ -163,11 +163,16 @@ a_left = pair.gate(1, 2)
 a_right = pair.gate(7, 8)
 rect(top, "Metal1", a_left[0], a_left[1], a_right[2], a_left[3])
 Y_INP = (a_left[1] + a_left[3]) / 2
-via(top, -2.64, Y_INP, "Metal1", "Metal2")
-pin(top, "Metal2", "inp", -26.7, Y_INP - 0.15, -26.2, Y_INP + 0.15)
-hline(top, "Metal2", -26.7, -2.64, Y_INP)
 b_bar = pair.gate(3, 6, side="top")
 Y_INN = (b_bar[1] + b_bar[3]) / 2
+# inp climbs over the pair to run out level with inn, away from the x1p wire below the pair
+via(top, -2.64, Y_INP, "Metal1", "Metal2")
+hline(top, "Metal2", -4.9, -2.64, Y_INP)
+via(top, -4.9, Y_INP, "Metal2", "Metal3")
+vline(top, "Metal3", -4.9, Y_INP, Y_INN)
+via(top, -4.9, Y_INN, "Metal2", "Metal3")
+hline(top, "Metal2", -26.7, -4.9, Y_INN)
+pin(top, "Metal2", "inp", -26.7, Y_INN - 0.15, -26.2, Y_INN + 0.15)
 via(top, 1.0, Y_INN, "Metal1", "Metal2")
 pin(top, "Metal2", "inn", 26.2, Y_INN - 0.15, 26.7, Y_INN + 0.15)
 hline(top, "Metal2", 1.0, 26.7, Y_INN)
@@ -247,6 +252,12 @@ for s in (-1, 1):
 pin(top, "Metal3", "outp", -14.31, 14.0, -14.01, 15.0)
 pin(top, "Metal3", "outn", 14.01, 14.0, 14.31, 15.0)
 vline(top, "Metal3", -7.4, Y_BIAS + 0.15, Y_DRAIN)          # ncasc
+
+# ncasc and nbias run beside x1p on Metal3, so each gets a twin beside x1n to load both alike
+via(top, 7.4, Y_NCASC, "Metal2", "Metal3")
+vline(top, "Metal3", 7.4, Y_BIAS + 0.15, Y_DRAIN)
+via(top, 5.52, Y_LOAD + 1.7, "Metal1", "Metal3")
+vline(top, "Metal3", 5.52, Y_LOAD + 1.7, Y_DRAIN)
 
 # BIAS AND SWITCH ROW
 Y_X1SW = Y_BIAS + 0.15
