@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from sg13 import LAYER, Mos, device, hline, pin, place, png, rect, via, vline, write  # noqa: E402
+from sg13 import Mos, device, hline, pin, place, png, rect, via, vline, write  # noqa: E402
 
 STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
                            "gds", "sg13g2_stdcell.gds")

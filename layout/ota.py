@@ -13,14 +13,8 @@ top = lib.new_cell("ota")
 def tap(kind, x0, y0, x1, y1):
     """A substrate or well tie PCell filling the box, with Metal1 over all of it."""
     cell = device(kind, w=f"{round(x1 - x0, 3)}u", l=f"{round(y1 - y0, 3)}u")
-    cell.remove(*cell.labels)
     place(top, cell, x0, y0)
     rect(top, "Metal1", x0, y0, x1, y1)
-
-
-def mos(kind, x, y, w, l, ng=1):
-    m = Mos(top, kind, x, y, w, l, ng)
-    return m
 
 
 def mirror(x, width):
@@ -68,9 +62,9 @@ def ib_stub(x):
 hline(top, "Metal2", -25.0, 25.0, Y_IB)
 
 # output current sources XP2 and XP3, a dummy finger at each end
-for s, net in ((-1, "outp"), (1, "outn")):
+for s in (-1, 1):
     x = -26.63 if s < 0 else mirror(-26.63, 14.38)
-    p = mos("pmos", x, Y_PMOS, 32, 0.5, 16)
+    p = Mos(top, "pmos", x, Y_PMOS, 32, 0.5, 16)
     p.extend(range(1, 16, 2), Y_PMOS + 2.4)
     p.extend([0, 16], Y_PMOS + 2.4)
     p.gate(0, side="top")
@@ -83,11 +77,11 @@ for s, net in ((-1, "outp"), (1, "outn")):
     via(top, s * 14.16, Y_DRAIN, "Metal2", "Metal3")
 
 # power-down inverter XPI and ib pull-up XPU
-xpi = mos("pmos", -12.0, Y_PMOS, 0.5, 0.13)
-xpu = mos("pmos", -10.0, Y_PMOS, 1.0, 0.13)
+xpi = Mos(top, "pmos", -12.0, Y_PMOS, 0.5, 0.13)
+xpu = Mos(top, "pmos", -10.0, Y_PMOS, 1.0, 0.13)
 xpi.extend([0], Y_PMOS + 2.4)
 xpu.extend([0], Y_PMOS + 2.4)
-pd_bar = xpi.gate(0)
+xpi.gate(0)
 pdb_bar = xpu.gate(0)
 via(top, -11.6, Y_GATE, "Metal1", "Metal3")                 # pd column
 via(top, xpi.strips[1], Y_PMOS + 0.25, "Metal1", "Metal2")
@@ -104,19 +98,17 @@ pin(top, "Metal3", "ib", -8.95, WELL_TOP - 0.6, -8.65, WELL_TOP)
 vline(top, "Metal3", -8.8, Y_IB, WELL_TOP)
 
 # bias mirror: XPC, XPN, XPF, XPB, XPT, XPD, XPR
-singles = {}
-for name, x, net in (("XPC", -8.43, "ncasc"), ("XPN", -6.55, "nbias"), ("XPR", 8.13, "vbias")):
-    d = mos("pmos", x, Y_PMOS, 2, 0.5)
+for x in (-8.43, -6.55, 8.13):                               # XPC, XPN, XPR
+    d = Mos(top, "pmos", x, Y_PMOS, 2, 0.5)
     d.extend([0], Y_PMOS + 2.4)
     bar = d.gate(0)
     ib_stub((bar[0] + bar[2]) / 2)
     via(top, d.strips[1], Y_DRAIN, "Metal1", "Metal3")
-    singles[net] = d.strips[1]
 
-xpf = mos("pmos", -4.67, Y_PMOS, 6, 0.5, 3)
-xpt = mos("pmos", 1.73, Y_PMOS, 6, 0.5, 3)
-xpb = mos("pmos", -1.03, Y_PMOS, 4, 0.5, 2)
-xpd = mos("pmos", 5.37, Y_PMOS, 4, 0.5, 2)
+xpf = Mos(top, "pmos", -4.67, Y_PMOS, 6, 0.5, 3)
+xpt = Mos(top, "pmos", 1.73, Y_PMOS, 6, 0.5, 3)
+xpb = Mos(top, "pmos", -1.03, Y_PMOS, 4, 0.5, 2)
+xpd = Mos(top, "pmos", 5.37, Y_PMOS, 4, 0.5, 2)
 xpf.extend([0, 2], Y_PMOS + 2.4)
 xpt.extend([1, 3], Y_PMOS + 2.4)
 xpb.extend([0, 2], Y_PMOS + 2.4)
@@ -141,7 +133,7 @@ via(top, 11.43, Y_GATE, "Metal3", "Metal4")
 # INPUT PAIR
 # Fingers D A A B B B B A A D: XI1 (A) and XI2 (B) share one centroid, and the dummies
 # at both ends are shorted to tail. Source, bulk and dummies sit on the tail well.
-pair = mos("pmos", -4.55, Y_PAIR, 42.5, 0.5, 10)
+pair = Mos(top, "pmos", -4.55, Y_PAIR, 42.5, 0.5, 10)
 rect(top, "NWell", -6.31, Y_PAIR - 0.31, 6.31, Y_PAIR + 4.56)
 for s in (-1, 1):
     tap("ntap1", -6.0 if s < 0 else 5.0, Y_PAIR, -5.0 if s < 0 else 6.0, Y_PAIR + 4.25)
@@ -185,8 +177,8 @@ for finger, strip in ((0, 0), (9, 10)):
 # CASCODES XC1 AND XC2
 Y_NCASC = Y_CASCODE + 3.45
 for s in (-1, 1):
-    c = mos("nmos", -7.5 if s < 0 else mirror(-7.5, 1.18), Y_CASCODE, 3, 0.5)
-    drain, source = (1, 0) if s < 0 else (0, 1)
+    c = Mos(top, "nmos", -7.5 if s < 0 else mirror(-7.5, 1.18), Y_CASCODE, 3, 0.5)
+    source = 0 if s < 0 else 1
     bar = c.gate(0, side="top")
     rect(top, "Metal1", min(bar[0], s * 7.6), bar[1], max(bar[2], s * 7.6), bar[3])
     via(top, s * 6.47, Y_CASCODE + 1.5, "Metal1", "Metal3")
@@ -197,6 +189,7 @@ for s in (-1, 1):
 via(top, -7.4, Y_NCASC, "Metal1", "Metal3")
 via(top, 7.4, Y_NCASC, "Metal1", "Metal2")
 hline(top, "Metal2", -7.4, 7.4, Y_NCASC)
+vline(top, "Metal3", -7.4, Y_BIAS + 0.15, Y_DRAIN)
 
 # LOADS
 # Fingers D L1 L2 L2 NB L1 L1 L2 D, each on its own active so that every finger, XNB's too,
@@ -206,7 +199,7 @@ Y_Y1P, Y_Y1N = Y_LOAD + 0.35, Y_LOAD + 0.9
 pattern = ["D", "L1", "L2", "L2", "NB", "L1", "L1", "L2", "D"]
 loads = []
 for k, kind in enumerate(pattern):
-    m = mos("nmos", -9.56 + 2.18 * k, Y_LOAD, 1.25, 1.0)
+    m = Mos(top, "nmos", -9.56 + 2.18 * k, Y_LOAD, 1.25, 1.0)
     loads.append(m)
     if kind == "D":
         m.extend([0, 1], Y_RAIL_MID + 0.5)
@@ -239,8 +232,8 @@ vline(top, "Metal3", -5.52, Y_LOAD + 1.7, Y_DRAIN)
 # OUTPUT STAGE XN2 AND XN3
 Y_X1 = Y_LOAD + 6.45
 for s in (-1, 1):
-    n = mos("nmos", -14.31 if s < 0 else mirror(-14.31, 1.03), Y_LOAD, 6, 0.35)
-    drain, source = (0, 1) if s < 0 else (1, 0)
+    n = Mos(top, "nmos", -14.31 if s < 0 else mirror(-14.31, 1.03), Y_LOAD, 6, 0.35)
+    source = 1 if s < 0 else 0
     n.extend([source], Y_RAIL_MID + 0.5)
     bar = n.gate(0, side="top")
     via(top, (bar[0] + bar[2]) / 2, Y_X1, "Metal1", "Metal2")
@@ -251,7 +244,6 @@ for s in (-1, 1):
     vline(top, "Metal3", s * 6.47, Y_BIAS + 0.15, Y_X1P if s < 0 else Y_X1N)
 pin(top, "Metal3", "outp", -14.31, 14.0, -14.01, 15.0)
 pin(top, "Metal3", "outn", 14.01, 14.0, 14.31, 15.0)
-vline(top, "Metal3", -7.4, Y_BIAS + 0.15, Y_DRAIN)          # ncasc
 
 # ncasc and nbias run beside x1p on Metal3, so each gets a twin beside x1n to load both alike
 via(top, 7.4, Y_NCASC, "Metal2", "Metal3")
@@ -262,13 +254,13 @@ vline(top, "Metal3", 5.52, Y_LOAD + 1.7, Y_DRAIN)
 # BIAS AND SWITCH ROW
 Y_X1SW = Y_BIAS + 0.15
 Y_PD = Y_BIAS + 0.95
-xni = mos("nmos", -10.96, Y_BIAS, 0.5, 0.13)
-xnc = mos("nmos", -9.93, Y_BIAS, 0.3, 2.0)
-xdp = mos("nmos", -6.62, Y_BIAS, 0.5, 0.13)
-xrs = mos("nmos", -0.59, Y_BIAS, 1.0, 0.5)
-xdn = mos("nmos", 5.81, Y_BIAS, 0.5, 0.13)
-xnr = mos("nmos", 7.63, Y_BIAS, 0.5, 1.0)
-xnx = mos("nmos", 9.9, Y_BIAS, 1.0, 1.0, 2)
+xni = Mos(top, "nmos", -10.96, Y_BIAS, 0.5, 0.13)
+xnc = Mos(top, "nmos", -9.93, Y_BIAS, 0.3, 2.0)
+xdp = Mos(top, "nmos", -6.62, Y_BIAS, 0.5, 0.13)
+xrs = Mos(top, "nmos", -0.59, Y_BIAS, 1.0, 0.5)
+xdn = Mos(top, "nmos", 5.81, Y_BIAS, 0.5, 0.13)
+xnr = Mos(top, "nmos", 7.63, Y_BIAS, 0.5, 1.0)
+xnx = Mos(top, "nmos", 9.9, Y_BIAS, 1.0, 1.0, 2)
 
 for m, source in ((xni, 0), (xnc, 0), (xdp, 1), (xdn, 0), (xnr, 0)):
     m.extend([source], Y_RAIL_BOTTOM + 0.5)
@@ -308,7 +300,6 @@ pin(top, "Metal3", "rst", -0.15, 0.0, 0.15, 0.5)
 
 bar = xnx.gate(0, 1)
 via(top, 12.4, (bar[1] + bar[3]) / 2, "Metal1", "Metal3")
-rect(top, "Metal1", bar[0], bar[1], 12.6, bar[3])
 vline(top, "Metal3", 12.4, 0.0, (bar[1] + bar[3]) / 2)
 pin(top, "Metal3", "cmfb", 12.25, 0.0, 12.55, 0.5)
 via(top, 11.43, Y_X1SW + 0.1, "Metal1", "Metal3")
@@ -319,7 +310,6 @@ vline(top, "Metal3", 11.43, Y_X1SW + 0.1, Y_GATE)           # control
 # column and the bottom plate (Metal5) to the resistor's lower head.
 for s in (-1, 1):
     r = device("rppd", w="0.5u", l="9.3u")
-    r.remove(*r.labels)
     place(top, r, -15.9 if s < 0 else 15.4, 1.42)
     via(top, s * 15.65, Y_X1, "Metal1", "Metal2")
     cap = device("cmim", w="8.5u", l="8.5u")
