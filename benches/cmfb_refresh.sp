@@ -18,11 +18,9 @@ vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 * The output common mode falls 30 times as fast as cmfb rises above vbias, through 2 kOhm into
 * 0.5 pF a side, about the stage-1 load. The outputs stand 0.4 V apart, a mid-range residue.
 bcm cm_drive 0 v = max(0.1, min(1.1, 0.57 + 30*(v(vbias) - v(cmfb))))
-eoutp drive_p cm_drive vdd vdd 0
-vdiff_p drive_p drive_p_offset 0.2
-eoutn drive_n cm_drive vdd vdd 0
-vdiff_n drive_n_offset drive_n 0.2
-routp drive_p_offset outp 2k
+bdrive_p drive_p 0 v = v(cm_drive) + 0.2
+bdrive_n drive_n 0 v = v(cm_drive) - 0.2
+routp drive_p outp 2k
 routn drive_n outn 2k
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
@@ -44,7 +42,7 @@ meas tran cm_stepped find cm at=1.045u
 let settled_mv = 1000*abs(cm_before - 0.57)
 let step_mv = 1000*abs(cm_stepped - cm_before)
 * The residue is taken from the settled level, which switch charge injection moves off vcm by a
-* few mV (14 mV at the fast corners); settled_mv prints that offset.
+* few mV (about 12 mV at the fast corners); settled_mv prints that offset.
 let cm_error_mv = 1000*abs(cm_after - cm_before)
 echo "settled_mv = $&settled_mv"
 echo "step_mv = $&step_mv"
