@@ -10,7 +10,7 @@ import numpy as np
 from . import levels
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PARENTS = ["stage_cal", "stage", "flash", "arrpipe"]
+PARENTS = ["stage1", "stage_cal", "stage", "flash", "arrpipe"]
 EDGE = 300e-12              # CLK and logic edges at the pins
 WORKERS = 4                 # ngspice runs of one bench at once, beside signoff's own workers
 

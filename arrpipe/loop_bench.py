@@ -15,7 +15,7 @@ CALIBRATED_LOAD = f"0 0 0 0 {SAMPLE} stage_cal wc=6.40 sw=0.5 scale=2 wboot=4"
 
 # stage: (bootstrap width, MDAC instance tail, OTA units, load instance tail)
 STAGES = {
-    1: ("8u", f"0 0 0 0 {AMPLIFY} mdac_cal wc=9.08 sw=1", 4, CALIBRATED_LOAD),
+    1: ("8u", f"0 0 0 0 {AMPLIFY} mdac_s1", 4, CALIBRATED_LOAD),
     2: ("4u", f"0 0 0 0 {AMPLIFY} mdac_cal wc=6.40 sw=0.5", 2, CALIBRATED_LOAD),
     4: ("2u", f"{AMPLIFY} mdac", 1, f"{SAMPLE} stage"),
 }

@@ -4,8 +4,8 @@ import numpy as np
 
 from . import bench, encoder, levels, waves
 
-# stage under test: (fragment cap side um, switch scale, OTA scale, bootstrap width um)
-SIZES = {1: (9.08, 1, 4, 8), 2: (6.40, 0.5, 2, 4), 3: (6.40, 0.5, 2, 4)}
+# cell of each calibrated stage, as the converter instantiates it
+CELLS = {1: "stage1", 2: "stage_cal wc=6.40 sw=0.5 scale=2 wboot=4", 3: "stage_cal wc=6.40 sw=0.5 scale=2 wboot=4"}
 INPUT_A = 0.06              # V differential, both inside the D = 0 region
 INPUT_B = -0.06
 WARM = 5                    # the phases start about three CLK periods after the operating point
@@ -25,9 +25,8 @@ def load_line(stage):
     """The next stage as load, biased from the next bias output."""
     ib = f"ib{stage + 1}"
     if stage < 3:
-        cap, scale_switch, scale, boot = SIZES[stage + 1]
         return (f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l 0 0 0 0 "
-                f"p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}")
+                f"p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 {CELLS[stage + 1]}")
     return f"xload outp outn loadp loadn vrefp vrefn vcm vcmi {ib} d2h d2l p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage"
 
 
@@ -53,7 +52,6 @@ def deck(corner, stage):
     change = rises[STEP] - 20e-9
     inputs = [bench.pwl_steps(name, name, [change], [levels.VCM + sign * INPUT_A / 2, levels.VCM + sign * INPUT_B / 2],
                               rise=1e-9, resistance=25) for name, sign in (("inp", 1), ("inn", -1))]
-    cap, scale_switch, scale, boot = SIZES[stage]
     ib = f"ib{stage}"
     stop = rises[len(cycles)] + 5e-9
     text = f"""arrpipe stage {stage} weights
@@ -71,7 +69,7 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
 
 * STAGE AND ITS LOAD
 xdut inp inn outp outn vrefp vrefn vcm vcmi {ib} d1h d1l q sel0 sel1 pol
-+ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 stage_cal wc={cap} sw={scale_switch} scale={scale} wboot={boot}
++ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 {CELLS[stage]}
 {load_line(stage)}
 
 .control

@@ -3,6 +3,7 @@ arrpipe stage-1 residue settling
 * A 1 Tohm shunt on every node gives the capacitor-only nodes a DC path, without which the operating
 * point fails at ss and -20 C and falls back to a transient one.
 .option rshunt=1e12
+.include $ROOT/circuits/stage1.spice
 .include $ROOT/circuits/stage_cal.spice
 
 * SUPPLY AND REFERENCES
@@ -134,7 +135,7 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd 0 bias
 
 * STAGE 1, LOADED BY STAGE 2 AND ITS COMPARATORS
 xs1 inp inn o1p o1n vrefp vrefn vcm vcmi ib1 d1h d1l q sel0 sel1 pol
-+ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 stage_cal wc=9.08 sw=1 scale=4 wboot=8
++ p1 p1b p1e p1eb p2 p2b pdk pd vdd 0 stage1
 xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi ib2 d2h d2l 0 0 0 0
 + p2 p2b p2e p2eb p1 p1b pdk pd vdd 0 stage_cal wc=6.40 sw=0.5 scale=2 wboot=4
 

@@ -7,7 +7,7 @@ xbias pd ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi vdd vss bias
 
 * CALIBRATED STAGES
 xs1 inp inn o1p o1n vrefp vrefn vcm vcmi ib1 d1h d1l q1 sel1a sel1b pol1
-+ p1 p1b p1e p1eb p2 p2b pdk pd vdd vss stage_cal wc=9.08 sw=1 scale=4 wboot=8
++ p1 p1b p1e p1eb p2 p2b pdk pd vdd vss stage1
 xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi ib2 d2h d2l q2 sel2a sel2b pol2
 + p2 p2b p2e p2eb p1 p1b pdk pd vdd vss stage_cal wc=6.40 sw=0.5 scale=2 wboot=4
 xs3 o2p o2n o3p o3n vrefp vrefn vcm vcmi ib3 d3h d3l q3 sel3a sel3b pol3
