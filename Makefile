@@ -4,7 +4,7 @@ RTL := rtl/arrpipe_qgen.sv
 DRAWN := $(filter-out sg13,$(basename $(notdir $(wildcard layout/*.py))))
 ANALOG := $(filter-out $(CONFIG) signoff/arrpipe.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test signoff check tran64 sizing clean
+.PHONY: all rtl layout test signoff check tran64 mismatch crossed sizing clean
 
 all: rtl layout
 
@@ -33,6 +33,17 @@ signoff: rtl layout
 tran64: rtl
 	mkdir -p build
 	ARRPIPE_PLOT=$(CURDIR)/doc/tran64_spectrum.png signoff sim $(CONFIG) tran64 --corner typical
+
+# stage runs at typical with five mismatch seeds, for the spread of the fragment weights
+mismatch: rtl layout
+	signoff sim benches/mismatch.toml weights --corner typical --samples 5 --out build/mismatch
+
+# each block's shortest bench once at the crossed corners
+CROSSED := slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives
+crossed: rtl layout
+	for bench in bias phases bootstrap thresholds ota_gain loop settle; do \
+	    signoff sim benches/crossed.toml $$bench --corner $(CROSSED) --samples 0 -j 2 --out build/crossed/$$bench; \
+	done
 
 check: test signoff
 	@cat signoff/pending
