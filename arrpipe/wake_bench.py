@@ -58,7 +58,8 @@ def judge(corner, work, weights, edges, entry, release, stop):
     falls = edges[1::2]
     falls_p1e = waves.crossings(columns, "v(xadc.p1e)", corner.vdd / 2, rising=False)
     taken = np.array([np.min(np.abs(falls_p1e - fall)) < levels.PERIOD / 8 for fall in falls])
-    last = stop - (levels.LATENCY + 0.5) * levels.PERIOD
+    # the flash holds a sample's decision from 4.25 periods after its edge
+    last = stop - (levels.LATENCY - 0.5) * levels.PERIOD
     record = converter.decode(columns, corner.vdd, falls[taken & (falls < last)])
     codes = converter.codes(record, weights)
 
