@@ -4,7 +4,7 @@ import numpy as np
 
 from . import bench, converter, fit, levels, stages, stats, supply, waves
 
-WARM = 5                    # the phases start about three CLK periods after the operating point
+WARM = 7                    # as tran64: phases from the third CLK period, then the common-mode start-up
 SAMPLES = 16
 CYCLES = 5
 AMPLITUDE = levels.VR * 10 ** (-0.5 / 20)     # V differential
@@ -28,7 +28,8 @@ def main():
     record = converter.decode(columns, corner.vdd, converter.sample_times(WARM, SAMPLES))
     codes = converter.codes(record, weights)
     reference = AMPLITUDE / levels.LSB * np.sin(2 * np.pi * frequency * record.edges)
-    error = fit.best_fit_error(codes, reference)
+    fixed_phase_error = fit.best_fit_error(codes, reference)
+    error, delay = fit.sine_fit_error(codes, record.edges, frequency)
 
     start = converter.START + WARM * levels.PERIOD
     stop = start + SAMPLES * levels.PERIOD
@@ -41,6 +42,9 @@ def main():
 
     print("codes: " + " ".join(f"{code:g}" for code in codes))
     print(f"max_error_lsb = {error:.3f}")
+    # the sampling instant against the p1e crossing, and the error if it were taken at the crossing
+    print(f"sampling_delay_ps = {delay * 1e12:.0f}")
+    print(f"fixed_phase_error_lsb = {fixed_phase_error:.3f}")
     print(f"power_mw = {supply.power(corner.vdd, currents + [logic]) * 1e3:.4f}")
     print(f"analog_power_mw = {supply.power(corner.vdd, currents) * 1e3:.4f}")
     print(f"pin_buffer_power_mw = {supply.power(corner.vdd, [logic]) * 1e3:.4f}")

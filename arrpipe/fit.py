@@ -1,4 +1,4 @@
-"""Code error against a straight-line fit of the ideal input."""
+"""Code error against a fit of the ideal input."""
 
 import numpy as np
 
@@ -18,3 +18,29 @@ def best_fit_error(codes, reference):
     matrix = np.column_stack([reference, np.ones_like(reference)])
     (gain, offset), *_ = np.linalg.lstsq(matrix, codes, rcond=None)
     return float(np.max(np.abs(codes - (gain * reference + offset))))
+
+
+def sine_fit_error(codes, times, frequency):
+    """Largest code error against a three-parameter sine fit at a known frequency.
+
+    Amplitude, phase and offset are fitted, so a constant sampling delay is not an error. Returns
+    (error in LSB, delay in s of the sampling instant after the given times, for an input sin(2 pi f t)).
+    """
+    codes = np.asarray(codes, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if codes.shape != times.shape or codes.ndim != 1:
+        raise ValueError("codes and times must be one-dimensional and of equal length")
+    if codes.size < 4:
+        raise ValueError("need at least four codes")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(times)) and np.isfinite(frequency)):
+        raise ValueError("non-finite value in the record")
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    omega = 2 * np.pi * frequency
+    matrix = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones_like(times)])
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise ValueError("the sampling times do not determine amplitude and phase")
+    (sine, cosine, offset), *_ = np.linalg.lstsq(matrix, codes, rcond=None)
+    error = float(np.max(np.abs(codes - matrix @ np.array([sine, cosine, offset]))))
+    phase = np.arctan2(cosine, sine)
+    return error, float(phase / omega)

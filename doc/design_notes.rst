@@ -181,6 +181,93 @@ Start-up and power-down
   because the running OTA out-pulls the 2 kohm parking switches while pdk is high, and that error now
   halves each period. tran64 waits seven periods before its first judged sample.
 
+Drawn stage-1 core
+------------------
+
+Each drawn cell is a gdstk script under ``layout/`` that places the kit's PCells (made one at a time
+by KLayout) and kit standard cells and draws its own wires. ``make layout`` writes the GDS into
+``build/gds`` and a picture into ``doc``. Each cell has a configuration of kind analog under
+``signoff/`` with one row of its own, and ``signoff/arrpipe.toml`` simulates its capacitance-only
+extraction wherever the cell is instantiated. Figures below are from ``signoff run`` on each cell's
+configuration (extracted layout) unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - extracted wiring
+     - row (limit)
+     - worst corner
+   * - ota (unit, stage 1 places four)
+     - 54.0 x 23.1 um
+     - 92 fF
+     - ota.gain_db, outputs 0.4 V from the common mode (>= 52 dB)
+     - 54.8 dB at slow_hot
+   * - cmfb
+     - 36.4 x 42.4 um
+     - 90 fF
+     - cmfb.cm_error_mv, rest of a 50 mV step after five periods (<= 10 mV)
+     - 1.46 mV at fast_hot
+   * - mdac_s1
+     - 128.8 x 117.0 um
+     - 42 fF a summing node
+     - mdac_s1.gain with an ideal amplifier (1.92 to 2.08)
+     - 1.99957 at fast_cold and fast_hot
+
+- **OTA unit.** The cell is mirror-symmetric about its centre line. The input pair is one ten-finger
+  row, dummy-A-A-B-B-B-B-A-A-dummy, so XI1 and XI2 share a centroid (the pair went from one finger to
+  ``ng=4`` for that). The loads XL1, XL2 and their reference share a centroid in a row of nine
+  single-finger devices, and the PMOS mirrors run 14 fingers a side with a dummy at each end. The
+  load-row dummies first showed up in LVS as an extra device, because LVS drops only devices shorted
+  on every terminal; their gates now go to vss. The first extraction had 2.6 fF more on x1p than on
+  x1n, from inp running beside x1p and the ncasc column beside x1p only. inp now climbs over the pair
+  and ncasc and nbias have twins beside x1n, which leaves 0.15 fF between x1p and x1n.
+- **CMFB.** Eleven transmission-gate columns, each NMOS under its PMOS, mirrored about the cmfb
+  parking switch on the centre line, with the four capacitors in a 2 x 2 array above them. The
+  settled output common mode sits 11 to 13 mV above VCM at the fast corners (schematic too), most
+  likely switch charge at the end of share. It is printed, not judged, because the refresh removes a
+  step and the OTA and MDAC benches take the level as it is.
+- **Stage-1 MDAC.** The 16 active units sit in two rows of eight inside a ring of 24 dummies, P row
+  below N row, mirrored about the summing-node channel. Each row reads fragment, Cf, fragment, Cf, Cf,
+  fragment, Cf, fragment, so the four Cf units and the four fragments of a side share one centroid
+  and a linear gradient leaves the stage gain unchanged. The summing nodes run on TopMetal1 over a
+  grounded Metal5 shield with a grounded track between them and leave next to the top-plate switches.
+  The first extraction had 32 fF between cfp and cfn, 33 fF between outp and outn and 9.3 fF between
+  the summing nodes, from long port tracks packed side by side. The long analog tracks now run at
+  double pitch with grounded tracks between P and N, which brought these to 12, below 1 and 0.15 fF.
+  The first LVS found 237 nets against 129, because no Via1 was drawn on the kit cells' Metal1 pins
+  and a missing fill cell cut a vdd rail.
+- **The schematic wire loads were two to three times low.** The MDAC extraction gives 42 fF on a
+  summing node (16 fF estimated), about 20 fF on a fragment bottom plate (8 fF), 83 fF on the Cf
+  group (32 fF) and 45 to 51 fF on the outputs (20 fF). Stages 2 and 3 still use the estimates.
+- **Two planted faults guard the drawing.** ``tests/faults/ota_small_miller.patch`` shrinks the
+  Miller capacitors in the schematic and the layout script alike, and the loop bench's phase margin
+  catches it on the extraction. ``tests/faults/mdac_s1_reference_gate.patch`` drives every N-plate
+  reference switch from the down level, a copied line, and LVS in ``signoff/mdac_s1.toml`` catches it.
+
+Loop bench on the stage cells
+-----------------------------
+
+The loop bench now breaks the loops of stages 1, 2 and 4 on their own cells: the MDAC (mdac_s1,
+mdac_cal and mdac), the bootstrap switches, the OTA at four, two and one units, the CMFB and the bias
+block, with the next stage sampling as load and the phases held in amplification. It prints each
+margin under pm_deg and cm_pm_deg, so the locked rows judge every loop.
+
+- **The three loops in one deck had no operating point.** Every homotopy failed and the transient
+  fallback stopped on "timestep too small", because the 1 GH chokes that set the summing nodes hold
+  their current through the fallback's ramp. Stage 1 and stage 4 alone converged, stage 2 with its
+  stage-3 load did not. The chokes had tied the summing nodes to vcmi, which leaves the OTA open-loop
+  at DC with about 60 dB of gain. The summing nodes now sit at vcmi less a quarter of the output
+  difference through the chokes, which closes the loop at DC only, and each stage is its own deck,
+  three side by side. KLU converged the stage-2 loop without that servo but not with it, so the
+  default solver stays. The stage-4 deck still reaches its operating point through the transient
+  fallback, which the bench prints.
+- With the real cells the stage-1 margin fell from 81 to 72.5 degrees at typical (schematic), and
+  the unit OTA in stage 4 has 63.0 degrees. With the extracted OTA, CMFB and MDAC the three margins
+  are 71.4, 65.6 and 63.0 degrees and the common-mode margins 71.7, 65.9 and 63.6 degrees (typical, run
+  of the loop bench alone).
+
 Open misses
 -----------
 

@@ -37,7 +37,7 @@ First review
      - The wake row judged codes at the sampling instant, so wrong codes could pass until 1.5 us.
      - serious
      - Codes are judged when they leave the converter, at the sampling edge plus 5 periods.
-     - ``arrpipe/wake.py`` and ``tests/test_wake.py``. The wake bench is not built yet.
+     - ``arrpipe/wake.py`` and ``tests/test_wake.py``, and wake.error_lsb at every corner in CI.
    * - 5
      - With only D_1 = +-1 dithered, a small echo left both counts at zero, and an overrange input wrapped DOUT.
      - serious
@@ -62,7 +62,7 @@ First review
      - The wake reference from late codes of the same run hid a slow recovery.
      - serious
      - The settled code is the median of ten codes before power-down.
-     - ``arrpipe/wake.py`` and ``tests/test_wake.py``. The wake bench is not built yet.
+     - ``arrpipe/wake.py`` and ``tests/test_wake.py``, and wake.error_lsb at every corner in CI.
    * - 10
      - PD reached the phases and the logic only on a CLK edge, so with CLK stopped stale words entered the sums.
      - serious
@@ -153,17 +153,17 @@ Review of the first circuit and of the changed plan
      - The whole converter simulated at 15 to 17 CPU-minutes a microsecond, so no converter bench was in CI.
      - serious
      - trtol 7 in spite of the XSPICE logic, leaner logic in mdac_cal, mdac, cmfb and phases: 5.9 CPU-minutes a microsecond with every stage converting (design notes, Converter runs).
-     - tran64 in CI, with its points, iterations and CPU printed. convert and wake are still outside CI and listed in ``signoff/pending``.
+     - tran64, convert and wake in CI at their corners, with each converter run's CPU printed.
    * - 17
      - The OTAs leak in power-down over the analog budget.
      - serious
      - The OTA pulls its PMOS mirror gates to VDD and x1 to ground while PD is high, and vcmi is grounded with its follower's drain opened.
-     - wake.pd_current_ua at fast_hot, whose bench is not in CI yet (``signoff/pending``).
+     - The wake bench's analog power-down current at fast_hot in CI. wake.pd_current_ua adds the retained logic and waits for it (``signoff/pending``).
    * - 18
      - The loop bench uses resistors for the MDAC switches and a bench current mirror.
      - minor
-     - Not done yet. The loop bench moves to the stage-1 cells with the drawn stage 1.
-     - Listed in ``signoff/pending`` (loop_cells).
+     - The loop bench runs on mdac_s1, the OTA unit at four, the CMFB, the bootstrap switches and the bias block, with stage 2 sampling as load (design notes, Loop bench on the stage cells).
+     - loop.pm_deg and loop.cm_pm_deg at every corner in CI, on the extracted stage-1 cells.
    * - 19
      - The settle and thresholds operating points failed at slow corners or came from the transient fallback.
      - minor
@@ -172,18 +172,18 @@ Review of the first circuit and of the changed plan
    * - 20
      - Converter runs at the first aim of cost left CI near an hour before the other benches.
      - serious
-     - tran64 runs its four segments and three stage runs four at a time, and signoff's own workers are cut by three to leave it the cores.
-     - CI wall time and each bench's CPU time in the closing notes. convert and wake are not in CI yet.
+     - Every converter bench runs at most four ngspice jobs at a time (its converter runs and its three stage runs), signoff's own workers are cut by three, the 1 ms quiet interval of the wake bench has a 1 us step limit, and the wake cycles are two runs side by side.
+     - CI wall time and each bench's CPU time in the closing notes.
    * - 21
      - Averaging power-down current from its entry counts the turn-off charge.
      - serious
-     - Rule for the wake bench, whose averaging window still has to follow it.
-     - wake bench, not in CI yet.
+     - The wake bench averages the last 100 us of the 1 ms power-down and the last 1 us of the 2 us one, and prints the entry charge apart.
+     - wake bench in CI (pd_current_analog_ua and entry_charge_pc of each run).
    * - 22
      - The margins of stages 2 and 4 are never judged on the drawn OTA unit.
      - serious
-     - Not done yet. The loop bench will break the loops of stages 2 and 4 as well.
-     - Listed in ``signoff/pending`` (loop_cells).
+     - The loop bench breaks the loops of stages 2 and 4 on their own cells as well, and prints every margin under pm_deg and cm_pm_deg.
+     - loop.pm_deg and loop.cm_pm_deg at every corner in CI.
    * - 23
      - A 1/32 step from ideal weights needs about 66 calibration cycles, more than the model runs.
      - serious
@@ -202,10 +202,10 @@ Review of the first circuit and of the changed plan
    * - 26
      - Single-unit fragments cannot share the Cf group's centroid.
      - minor
-     - One centroid for the array, P and N mirrored, every fragment calibrated.
-     - Waits for the stage-1 layout.
+     - One centroid for the array, P and N mirrored, every fragment calibrated (design notes, Drawn stage-1 core).
+     - ``layout/mdac_s1.py``, with DRC and LVS in ``signoff/mdac_s1.toml`` in CI and its extraction in settle and loop.
    * - 27
      - The wake-up budget did not add up with phases that start at the third CLK edge.
      - minor
      - The budget counts from that edge, and the CMFB holds nothing through power-down.
-     - wake bench, not in CI yet.
+     - wake.wake_us at every corner in CI.
