@@ -79,11 +79,6 @@ bbalance balance 0 v = v(vbias) + 0.5*(v(outp)+v(outn)) - v(vcm)
 lbalance balance breakc 1G
 
 .control
-op
-echo "output_cm_v = $&v(outp)"
-echo "cmfb_v = $&v(cmfbin)"
-echo "vcmi_v = $&v(vcmi)"
-
 * differential loop, voltage then current injection
 alter @vforwardp[acmag] = 1
 alter @vforwardn[acmag] = 1
@@ -102,6 +97,8 @@ alter @iinjectp[acmag] = 0
 alter @iinjectn[acmag] = 0
 
 * common-mode loop at the cmfb node
+* Injecting both loops in one analysis moved the differential gain at 1 kHz by 8 dB on the extracted
+* cells, whose small asymmetry couples them, so each loop has its own pair of analyses.
 alter @vforwardc[acmag] = 1
 ac dec 40 1e3 1e10
 let tvc = -v(breakc) / v(cmfbin)
