@@ -268,6 +268,39 @@ margin under pm_deg and cm_pm_deg, so the locked rows judge every loop.
   are 71.4, 65.6 and 63.0 degrees and the common-mode margins 71.7, 65.9 and 63.6 degrees (typical, run
   of the loop bench alone).
 
+Converter benches at every corner
+---------------------------------
+
+tran64, convert and wake are command benches of ``signoff/arrpipe.toml``. Each runs its converter
+decks and the three stage runs that give its weights at most four at a time, longest first.
+
+- **convert missed 2 LSB by a fixed sampling delay.** Its first run at typical gave 6.0 LSB against
+  a sine fitted in gain and offset at the p1e crossings, but 0.61 LSB against a three-parameter fit
+  (amplitude, phase and offset at the known frequency). The fitted sampling instant lies 0.60 ns
+  before the p1e crossing, because the top-plate switches open when pse passes about 0.75 V on its
+  way down, not at mid-supply. A constant delay is not a code error, so max_error_lsb takes the
+  three-parameter fit and the bench prints the delay and the fixed-phase figure beside it. convert
+  now waits seven periods before its first judged sample, as tran64 does. Power at typical was
+  1.85 mW (pin buffers 0.6 uW of it).
+- **The wake bench's 1 ms run stopped with "timestep too small" just after release.** PWL times were
+  written with six significant digits, which is 1 ns at 1 ms, so the 300 ps CLK and PD edges after
+  the quiet interval collapsed to steps. Times are now written with ten digits.
+- **The 2 us power-down judged only three codes.** The run converts 1.4 us after release, and the
+  bench kept codes only up to 5.5 periods before the end, while the flash decides a sample 4.25
+  periods after its edge. The bench now reads codes up to 4.5 periods before the end, which gives four
+  or more judged codes after each release.
+- At typical (schematic, first run of the bench alone) the woken codes were within 0.25 LSB of the
+  settled code after both releases, the circuit woke in 0.33 us (long) and 0.28 us (short), and the
+  analog power-down current was 0.23 uA over the last 100 us of the 1 ms power-down and 1.77 uA over
+  the last 1 us of the 2 us one, with 14.2 pC and 11.5 pC drawn at entry. The quiet interval took
+  almost no time points (8042 accepted points for the whole 1 ms run against about 251 a converting
+  period), and each run took about 15 CPU-minutes.
+- The comparators sit in their evaluation state while PD is high, and at the whole converter's
+  PD-high operating point every latch is metastable with both outputs near 0.52 V, which draws about
+  1.5 mA. In the wake runs they enter power-down from a resolved decision, and a resolved StrongARM
+  has no static path, so the power-down current above holds no current of theirs. They are not held
+  in reset, which leaves the metastable operating point to the benches that start with PD high.
+
 Open misses
 -----------
 
