@@ -4,9 +4,18 @@ Each stage amplifies with its phases held, with the next stage sampling as its l
 current from the bias block. The loops are broken at the OTA inputs and at the cmfb node by
 Middlebrook's double injection. The three stages run as separate decks side by side, because
 the operating point of all three in one circuit failed every homotopy.
+
+The loop decks failed every homotopy at slow and cold corners too, and the transient fallback could
+leave the stage dead, so each stage first starts up in a transient from power-down as the settle
+bench does, and the loop deck takes that final state as its nodeset.
 """
 
+import math
+from concurrent.futures import ThreadPoolExecutor
+
 from . import bench
+
+START_UP = 2e-6             # PD falls at 5 ns; the bias starts within 250 ns
 
 # The stage under test amplifies: ps psb pse pseb pa pab = 0 high 0 high high 0. Its load samples.
 AMPLIFY = "0 high 0 high high 0 vdd 0"
@@ -21,53 +30,8 @@ STAGES = {
 }
 
 
-def deck(corner, stage):
-    boot, mdac, units, load = STAGES[stage]
-    bias = " ".join(f"ib{index}" for index in range(1, 9))
-    parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in ("stage_cal", "stage"))
-    return f"""arrpipe stage {stage} amplifier loops
-.include {corner.header}
-.include {corner.netlist}
-{parents}
-.option num_threads=1
-
-* SUPPLY AND REFERENCES
-vsupply vdd_source 0 {corner.vdd}
-rsupply vdd_source vdd 0.2
-vvrefp vrefp_source 0 0.97
-rvrefp vrefp_source vrefp 5
-vvrefn vrefn_source 0 0.17
-rvrefn vrefn_source vrefn 5
-vvcm vcm_source 0 0.57
-rvcm vcm_source vcm 20
-
-* PHASES HELD
-* The stage amplifies with a zero decision (dh low, dl high), and its load samples.
-vhigh high 0 {corner.vdd}
-vpd pd 0 0
-
-* STAGE AND ITS LOAD
-xbias pd {bias} vcmi vdd 0 bias
-xbootp vcm cfp gp 0 high vdd 0 bootstrap wsw={boot}
-xbootn vcm cfn gn 0 high vdd 0 bootstrap wsw={boot}
-xmdac vcm vcm gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi 0 high {mdac}
-xota gaten gatep outp outn cmfbin ib{stage} vbias 0 pd vdd 0 ota m={units}
-xcmfb outp outn cmfbret vcm vbias high 0 pd vdd 0 cmfb
-xload outp outn loadp loadn vrefp vrefn vcm vcmi ib{stage + 1} loadh loadl {load}
-
-* BREAKS
-* The sources carry no DC, so the operating point is the closed loop.
-vreturnp breakp sump dc 0 ac 0
-vreturnn breakn sumn dc 0 ac 0
-vforwardp breakp gatep dc 0 ac 0
-vforwardn breakn gaten dc 0 ac 0
-iinjectp 0 breakp dc 0 ac 0
-iinjectn 0 breakn dc 0 ac 0
-vreturnc breakc cmfbret dc 0 ac 0
-vforwardc breakc cmfbin dc 0 ac 0
-iinjectc 0 breakc dc 0 ac 0
-
-* DC LEVELS OF THE CHARGE-HELD NODES
+# In the start-up transient the feedback capacitors hold the summing nodes, as in the circuit.
+DC_LEVELS = """* DC LEVELS OF THE CHARGE-HELD NODES
 * 1 GH chokes, open above 100 Hz, close the loops at DC only. The summing nodes sit at vcmi less a
 * quarter of the output difference, as the feedback capacitors would hold them, so the OTA is not
 * left open-loop at DC. The cmfb node sits where the refresh capacitors bring it in steady state.
@@ -77,8 +41,17 @@ lsump sump servop 1G
 lsumn sumn servon 1G
 bbalance balance 0 v = v(vbias) + 0.5*(v(outp)+v(outn)) - v(vcm)
 lbalance balance breakc 1G
+"""
 
-.control
+START_UP_CONTROL = """.control
+set filetype=ascii
+tran 1n {stop} {start}
+write final.raw
+.endc
+.end
+"""
+
+LOOP_CONTROL = """.control
 * differential loop, voltage then current injection
 alter @vforwardp[acmag] = 1
 alter @vforwardn[acmag] = 1
@@ -137,6 +110,100 @@ end
 """
 
 
+def deck(corner, stage, start_up=False, nodeset=""):
+    """The stage's loop deck, or with start_up its transient from power-down that saves the final state."""
+    boot, mdac, units, load = STAGES[stage]
+    bias = " ".join(f"ib{index}" for index in range(1, 9))
+    start_up_control = START_UP_CONTROL.format(stop=START_UP, start=START_UP - 20e-9)
+    loop_control = LOOP_CONTROL
+    parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in ("stage_cal", "stage"))
+    return f"""arrpipe stage {stage} amplifier loops
+.include {corner.header}
+.include {corner.netlist}
+{parents}
+.option num_threads=1{" rshunt=1e12" if start_up else ""}
+
+* SUPPLY AND REFERENCES
+vsupply vdd_source 0 {corner.vdd}
+rsupply vdd_source vdd 0.2
+vvrefp vrefp_source 0 0.97
+rvrefp vrefp_source vrefp 5
+vvrefn vrefn_source 0 0.17
+rvrefn vrefn_source vrefn 5
+vvcm vcm_source 0 0.57
+rvcm vcm_source vcm 20
+
+* PHASES HELD
+* The stage amplifies with a zero decision (dh low, dl high), and its load samples.
+vhigh high 0 {corner.vdd}
+{bench.pwl_steps("pd", "pd", [5e-9], [corner.vdd, 0]) if start_up else "vpd pd 0 0"}
+
+* STAGE AND ITS LOAD
+xbias pd {bias} vcmi vdd 0 bias
+xbootp vcm cfp gp 0 high vdd 0 bootstrap wsw={boot}
+xbootn vcm cfn gn 0 high vdd 0 bootstrap wsw={boot}
+xmdac vcm vcm gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi 0 high {mdac}
+xota gaten gatep outp outn cmfbin ib{stage} vbias 0 pd vdd 0 ota m={units}
+xcmfb outp outn cmfbret vcm vbias high 0 pd vdd 0 cmfb
+xload outp outn loadp loadn vrefp vrefn vcm vcmi ib{stage + 1} loadh loadl {load}
+
+* BREAKS
+* The sources carry no DC, so the operating point is the closed loop.
+vreturnp breakp sump dc 0 ac 0
+vreturnn breakn sumn dc 0 ac 0
+vforwardp breakp gatep dc 0 ac 0
+vforwardn breakn gaten dc 0 ac 0
+iinjectp 0 breakp dc 0 ac 0
+iinjectn 0 breakn dc 0 ac 0
+vreturnc breakc cmfbret dc 0 ac 0
+vforwardc breakc cmfbin dc 0 ac 0
+iinjectc 0 breakc dc 0 ac 0
+
+{"" if start_up else DC_LEVELS}
+{start_up_control if start_up else nodeset + loop_control}"""
+
+
+def final_state(raw):
+    """Node voltages at the last point of an ASCII raw file, as {node: volts}."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError("not an ASCII raw file") from None
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(fields) < 3 for fields in variables):
+        raise ValueError("garbled variable list")
+    numbers = " ".join(lines[values_at:]).split()
+    if not numbers or len(numbers) % (count + 1):
+        raise ValueError("values do not fill whole points")
+    last = [float(number) for number in numbers[-count:]]
+    if not all(math.isfinite(value) for value in last):
+        raise ValueError("non-finite value at the last point")
+    state = {}
+    for (_, name, kind, *_), value in zip(variables, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        state[node] = value
+    if not state:
+        raise ValueError("no node voltage in the raw file")
+    return state
+
+
+def nodeset(state, per_line=12):
+    """.nodeset lines for the bench's own nodes and the bias block's.
+
+    Nodes inside the stages are left out: the load stage's boost nodes, for one, have no DC path,
+    and seeding them made the stage-2 operating point fail.
+    """
+    items = [f"v({node})={value:.6g}" for node, value in sorted(state.items())
+             if "." not in node or node.startswith("xbias.")]
+    return "".join(".nodeset " + " ".join(items[index:index + per_line]) + "\n"
+                   for index in range(0, len(items), per_line))
+
+
 def margins(log):
     """(pm, cm_pm, dm crossing MHz, cm crossing MHz, low-frequency gain dB) from a run's log."""
     found = [line.split() for line in log.splitlines() if line.startswith("margins ")]
@@ -148,13 +215,22 @@ def margins(log):
     return tuple(float(words[index]) for index in (1, 2, 4, 5, 7))
 
 
+def run_stage(corner, stage):
+    """Start-up transient, then the loop deck from its final state; CPU seconds of both."""
+    work = corner.folder / f"stage{stage}"
+    cpu = bench.run(deck(corner, stage, start_up=True), work, "start_up")
+    state = final_state((work / "final.raw").read_text(errors="replace"))
+    cpu += bench.run(deck(corner, stage, nodeset=nodeset(state)), work, "loop")
+    return cpu
+
+
 def main():
     corner = bench.Corner()
-    runs = [(corner.folder / f"stage{stage}", deck(corner, stage), "loop") for stage in STAGES]
-    cpu = bench.run_all(runs, workers=len(runs))
-    for stage, (work, _, name), seconds in zip(STAGES, runs, cpu):
-        pm, cm_pm, dm_mhz, cm_mhz, gain = margins((work / f"{name}.log").read_text(errors="replace"))
-        log = (work / f"{name}.log").read_text(errors="replace")
+    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
+        cpu = list(pool.map(lambda stage: run_stage(corner, stage), STAGES))
+    for stage, seconds in zip(STAGES, cpu):
+        log = (corner.folder / f"stage{stage}" / "loop.log").read_text(errors="replace")
+        pm, cm_pm, dm_mhz, cm_mhz, gain = margins(log)
         fallbacks = log.count("Transient op started")
         print(f"stage {stage}: differential crossing {dm_mhz:.1f} MHz, low-frequency loop gain {gain:.1f} dB, "
               f"common-mode crossing {cm_mhz:.1f} MHz, {seconds:.0f} CPU-s, "
