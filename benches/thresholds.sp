@@ -45,8 +45,8 @@ XTp top_p p1e vcmi 0 sg13_lv_nmos w=10u l=0.13u
 XTn top_n p1e vcmi 0 sg13_lv_nmos w=10u l=0.13u
 
 * COMPARATORS AT +Vr/4 AND -Vr/4, SIGN SET BY THE PLATE CONTROLS
-Xhi inp inn vrefp vrefn p1 p1b p1eb p1 p1b outp_hi outn_hi vdd 0 comparator k=0.25
-Xlo inp inn vrefp vrefn p1 p1b p1eb p1b p1 outp_lo outn_lo vdd 0 comparator k=0.25
+Xhi inp inn vrefp vrefn p1 p1b p1eb p1 p1b outp_hi outn_hi vdd 0 comparator
+Xlo inp inn vrefp vrefn p1 p1b p1eb p1b p1 outp_lo outn_lo vdd 0 comparator
 XLhp outp_hi 0 cparasitic c=30f
 XLhn outn_hi 0 cparasitic c=30f
 XLlp outp_lo 0 cparasitic c=30f

@@ -12,6 +12,6 @@ xota sumn sump outp outn cmfb ib vbias ps pd vdd vss ota m=1
 xcmfb outp outn cmfb vcm vbias pa ps pdk vdd vss cmfb
 
 * SUB-ADC
-xhigh inp inn vrefp vrefn ps psb pseb ps psb dh dhb vdd vss comparator k=0.25
-xlow  inp inn vrefp vrefn ps psb pseb psb ps dl dlb vdd vss comparator k=0.25
+xhigh inp inn vrefp vrefn ps psb pseb ps psb dh dhb vdd vss comparator
+xlow  inp inn vrefp vrefn ps psb pseb psb ps dl dlb vdd vss comparator
 .ends stage

@@ -1,0 +1,3 @@
+import comparator
+
+comparator.main("comparator_half", reference_units=2)
