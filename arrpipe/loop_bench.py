@@ -22,11 +22,11 @@ AMPLIFY = "0 high 0 high high 0 vdd 0"
 SAMPLE = "high 0 high 0 0 high pd pd vdd 0"
 CALIBRATED_LOAD = f"0 0 0 0 {SAMPLE} stage_cal wc=6.40 sw=0.5 scale=2 wboot=4"
 
-# stage: (bootstrap width, MDAC instance tail, OTA units, load instance tail)
+# stage: (bootstrap switch, MDAC instance tail, OTA units, load instance tail)
 STAGES = {
-    1: ("8u", f"0 0 0 0 {AMPLIFY} mdac_s1", 4, CALIBRATED_LOAD),
-    2: ("4u", f"0 0 0 0 {AMPLIFY} mdac_cal wc=6.40 sw=0.5", 2, CALIBRATED_LOAD),
-    4: ("2u", f"{AMPLIFY} mdac", 1, f"{SAMPLE} stage"),
+    1: ("bootstrap_s1", f"0 0 0 0 {AMPLIFY} mdac_s1", 4, CALIBRATED_LOAD),
+    2: ("bootstrap wsw=4u", f"0 0 0 0 {AMPLIFY} mdac_cal wc=6.40 sw=0.5", 2, CALIBRATED_LOAD),
+    4: ("bootstrap wsw=2u", f"{AMPLIFY} mdac", 1, f"{SAMPLE} stage"),
 }
 
 
@@ -140,8 +140,8 @@ vhigh high 0 {corner.vdd}
 
 * STAGE AND ITS LOAD
 xbias pd {bias} vcmi vdd 0 bias
-xbootp vcm cfp gp 0 high vdd 0 bootstrap wsw={boot}
-xbootn vcm cfn gn 0 high vdd 0 bootstrap wsw={boot}
+xbootp vcm cfp gp 0 high vdd 0 {boot}
+xbootn vcm cfn gn 0 high vdd 0 {boot}
 xmdac vcm vcm gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi 0 high {mdac}
 xota gaten gatep outp outn cmfbin ib{stage} vbias 0 pd vdd 0 ota m={units}
 xcmfb outp outn cmfbret vcm vbias high 0 pd vdd 0 cmfb

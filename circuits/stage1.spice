@@ -2,8 +2,8 @@
 + ps psb pse pseb pa pab pdk pd vdd vss
 
 * SAMPLING SWITCHES
-xbootp inp cfp gp ps psb vdd vss bootstrap wsw=8u
-xbootn inn cfn gn ps psb vdd vss bootstrap wsw=8u
+xbootp inp cfp gp ps psb vdd vss bootstrap_s1
+xbootn inn cfn gn ps psb vdd vss bootstrap_s1
 
 * MDAC AND AMPLIFIER
 xmdac inp inn gp gn cfp cfn outp outn sump sumn vrefp vrefn vcmi dh dl q sel0 sel1 pol
@@ -12,6 +12,6 @@ xota sumn sump outp outn cmfb ib vbias ps pd vdd vss ota m=4
 xcmfb outp outn cmfb vcm vbias pa ps pdk vdd vss cmfb
 
 * SUB-ADC
-xhigh inp inn vrefp vrefn ps psb pseb ps psb dh dhb vdd vss comparator k=0.25
-xlow  inp inn vrefp vrefn ps psb pseb psb ps dl dlb vdd vss comparator k=0.25
+xhigh inp inn vrefp vrefn ps psb pseb ps psb dh dhb vdd vss comparator
+xlow  inp inn vrefp vrefn ps psb pseb psb ps dl dlb vdd vss comparator
 .ends stage1
