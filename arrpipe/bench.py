@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -95,8 +96,8 @@ def power_up(vdd):
     return pwl_steps("pd", "pd", [5e-9], [vdd, 0])
 
 
-def run(deck_text, folder, name):
-    """Run one ngspice deck in batch; fails on an error or a missing output."""
+def run(deck_text, folder, name, limit=None):
+    """Run one ngspice deck in batch; fails on an error, a missing output or after `limit` seconds."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -105,11 +106,17 @@ def run(deck_text, folder, name):
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT)
+        timer = threading.Timer(limit, process.kill) if limit else None
+        if timer:
+            timer.start()
         try:
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:
             process.kill()
             raise
+        finally:
+            if timer:
+                timer.cancel()
     returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime
     text = log.read_text(errors="replace")

@@ -5,9 +5,11 @@ current from the bias block. The loops are broken at the OTA inputs and at the c
 Middlebrook's double injection. The three stages run as separate decks side by side, because
 the operating point of all three in one circuit failed every homotopy.
 
-The loop decks failed every homotopy at slow and cold corners too, and the transient fallback could
-leave the stage dead, so each stage first starts up in a transient from power-down as the settle
-bench does, and the loop deck takes that final state as its nodeset.
+At slow and cold corners the stage-1 deck failed every homotopy, and the transient fallback could
+leave the stage dead or run for half an hour. A deck that fails or runs out of time is run again
+after the stage has started up in a transient from power-down, as the settle bench does, with the
+bias block's final state as its nodeset. Seeding every stage so slowed the typical stage-2 deck,
+whose own operating point converges, so the seed is only the second try.
 """
 
 import math
@@ -16,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import bench
 
 START_UP = 2e-6             # PD falls at 5 ns; the bias starts within 250 ns
+FIRST_TRY = 900             # s of wall time for the loop deck on its own
 
 # The stage under test amplifies: ps psb pse pseb pa pab = 0 high 0 high high 0. Its load samples.
 AMPLIFY = "0 high 0 high high 0 vdd 0"
@@ -216,25 +219,32 @@ def margins(log):
 
 
 def run_stage(corner, stage):
-    """Start-up transient, then the loop deck from its final state; CPU seconds of both."""
+    """The loop deck alone, and if it fails or times out, again from a start-up transient.
+
+    Returns the CPU seconds of the runs kept and how the operating point was found.
+    """
     work = corner.folder / f"stage{stage}"
+    try:
+        return bench.run(deck(corner, stage), work, "loop", limit=FIRST_TRY), "direct"
+    except SystemExit as failure:
+        (work / "direct.txt").write_text(f"{failure}\n")
     cpu = bench.run(deck(corner, stage, start_up=True), work, "start_up")
     state = final_state((work / "final.raw").read_text(errors="replace"))
     cpu += bench.run(deck(corner, stage, nodeset=nodeset(state)), work, "loop")
-    return cpu
+    return cpu, "from start-up"
 
 
 def main():
     corner = bench.Corner()
     with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
         cpu = list(pool.map(lambda stage: run_stage(corner, stage), STAGES))
-    for stage, seconds in zip(STAGES, cpu):
+    for stage, (seconds, how) in zip(STAGES, cpu):
         log = (corner.folder / f"stage{stage}" / "loop.log").read_text(errors="replace")
         pm, cm_pm, dm_mhz, cm_mhz, gain = margins(log)
         fallbacks = log.count("Transient op started")
         print(f"stage {stage}: differential crossing {dm_mhz:.1f} MHz, low-frequency loop gain {gain:.1f} dB, "
               f"common-mode crossing {cm_mhz:.1f} MHz, {seconds:.0f} CPU-s, "
-              f"{fallbacks} operating points through the transient fallback")
+              f"operating point {how}, {fallbacks} of them through the transient fallback")
         print(f"pm_deg = {pm:.2f}")
         print(f"cm_pm_deg = {cm_pm:.2f}")
 
