@@ -214,6 +214,21 @@ configuration (extracted layout) unless stated otherwise.
      - 42 fF a summing node
      - mdac_s1.gain with an ideal amplifier (1.92 to 2.08)
      - 1.99957 at fast_cold and fast_hot
+   * - comparator (every stage)
+     - 25.6 x 40.4 um
+     - 161 fF
+     - comparator_threshold.threshold_error_mv at +Vr/4 (<= 10 mV)
+     - 3.66 mV at typical, slow_hot and fast_hot
+   * - comparator_half (flash at Vr/2)
+     - 25.6 x 40.4 um
+     - 162 fF
+     - comparator_half_threshold.threshold_error_mv (<= 10 mV)
+     - 5.81 mV at fast_cold
+   * - bootstrap_s1
+     - 12.8 x 32.3 um
+     - 31 fF
+     - bootstrap_s1_tracking.track_residue_mv after a gain and delay fit (<= 0.12 mV rms)
+     - 0.088 mV at slow_cold
 
 - **OTA unit.** The cell is mirror-symmetric about its centre line. The input pair is one ten-finger
   row, dummy-A-A-B-B-B-B-A-A-dummy, so XI1 and XI2 share a centroid (the pair went from one finger to
@@ -238,6 +253,29 @@ configuration (extracted layout) unless stated otherwise.
   double pitch with grounded tracks between P and N, which brought these to 12, below 1 and 0.15 fF.
   The first LVS found 237 nets against 129, because no Via1 was drawn on the kit cells' Metal1 pins
   and a missing fill cell cut a vdd rail.
+- **Comparator.** Four device rows, mirror-symmetric about the centre line, with the tail and the
+  firing inverter on it and the input and reference capacitors above. comparator_half is the same
+  drawing with two reference units. The first extraction put the +Vr/4 threshold at 224 mV, because
+  a threshold of Vr/4 is a capacitor ratio of 1/8 and each fF between gp and the reference plate
+  moves it by about 68 mV; the reference trunk ran 0.3 um from gp (2.8 fF). The reference units moved
+  to the outer end, the top plate reaches them over their own width only, and fixed tracks separate
+  nets that swing apart on the sampling edge, which leaves 0.23 fF and a 203.7 mV threshold. The
+  first extraction also had 8.4 mV of offset from a latch cross-over on two tracks with different
+  neighbours and a one-finger firing inverter; the cross-over has its own band and the firing
+  devices are folded about a centre strip (offset now -0.6 to -1.1 mV). Decision time at 1 mV grew
+  from 0.70 ns in the schematic to 1.05 ns at typical and 1.60 ns at slow_cold, within the 3 ns that
+  the timing plan gives the decision.
+- **The extracted comparator collapses the loop margins of stages 1 and 2.** With it in the sampling
+  stage-2 load, the stage-1 loop at typical crossed at 135 MHz with 40.5 degrees against 61 MHz and
+  71.4 degrees with the schematic comparator, and stage 2 fell from 65.6 to 50.5 degrees. The
+  operating points are equal, the drop stays when every coupling capacitor of the extraction is
+  removed, and the device list matches the schematic, so the cause is not found. Until it is, the
+  converter configuration simulates both comparators from their schematics, and the item stands in
+  ``signoff/pending``.
+- **Stage-1 bootstrap switch.** Four 2 um fingers in a thin-oxide row, the thick-oxide devices under
+  one ThickGateOx shape, and the 11.3 um boost capacitor above. The first layout doubled the tracking
+  residue at slow_cold (0.057 to 0.106 mV rms), because the boosted gate had 1.9 fF to a vdd trunk
+  and 0.9 fF to clkb; the gate and boost trunks now run beside nets that follow the input (0.088 mV).
 - **The schematic wire loads were two to three times low.** The MDAC extraction gives 42 fF on a
   summing node (16 fF estimated), about 20 fF on a fragment bottom plate (8 fF), 83 fF on the Cf
   group (32 fF) and 45 to 51 fF on the outputs (20 fF). Stages 2 and 3 still use the estimates.
@@ -300,6 +338,107 @@ decks and the three stage runs that give its weights at most four at a time, lon
   1.5 mA. In the wake runs they enter power-down from a resolved decision, and a resolved StrongARM
   has no static path, so the power-down current above holds no current of theirs. They are not held
   in reset, which leaves the metastable operating point to the benches that start with PD high.
+
+Mismatch of the fragment weights
+--------------------------------
+
+``make mismatch`` runs the three stage decks that give the weights at typical with five fixed mismatch
+seeds (``benches/mismatch.toml``, the weights bench). It ran once with the OTA, CMFB, stage-1 MDAC
+and stage-1 bootstrap switch extracted and the comparators from their schematics. Weights are in
+units of the stage's reference span, so a fragment is nominally 0.25, and 0.001 of it is about
+0.5 LSB of the converter for stage 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - gain (range over five seeds)
+     - gain sigma
+     - fragment weight sigma (eight weights)
+     - widest fragment range
+   * - 1
+     - 1.9916 to 1.9931
+     - 0.00060
+     - 0.00019 to 0.00046
+     - 0.00105 (fragment 3, -1 level)
+   * - 2
+     - 1.9925 to 1.9950
+     - 0.00101
+     - 0.00013 to 0.00064
+     - 0.00135 (fragment 1, -1 level)
+   * - 3
+     - 1.9912 to 1.9933
+     - 0.00089
+     - 0.00010 to 0.00055
+     - 0.00122 (fragment 1, -1 level)
+
+The weights sit 0.4 to 1.3 % below 0.25 and the gains 0.3 to 0.4 % below 2, which the calibration
+removes; the spread from mismatch is a tenth of that. Each stage deck took 590 to 610 CPU-seconds.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI, at four corners that the
+specification's ranges allow but the locked corners leave out (``benches/crossed.toml``): slow
+transistors at -20 C on 1.32 V (slow_cold_high), fast ones at 85 C on 1.14 V (fast_hot_low), and the
+passives at the corner opposite to the transistors at both extremes (slow_cold_fast_passives,
+fast_hot_slow_passives). It ran once, with the OTA, CMFB and stage-1 MDAC extracted and the
+comparators and bootstrap switches from their schematics, and the loop bench as it was before its
+retry from a start-up transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_fast_passives
+     - fast_hot_slow_passives
+   * - bias start_ns
+     - 94.7
+     - 44.9
+     - 73.8
+     - 101.2
+   * - thresholds error_mv (nominal sample)
+     - 1.58
+     - 0.58
+     - 3.63
+     - 0.57
+   * - bootstrap track_error_mv
+     - 0.092
+     - 0.107
+     - 0.125
+     - 0.097
+   * - ota_gain gain_edge_db (stage 1)
+     - 57.3
+     - 50.4
+     - 57.8
+     - 50.3
+   * - loop pm_deg, stages 1, 2 and 4
+     - none, 69.7, 67.3
+     - 68.0, 62.3, 59.9
+     - none, 71.1, 67.5
+     - 70.4, 63.3, 61.0
+   * - settle error_mv
+     - no operating point
+     - 0.039
+     - 0.039
+     - 0.067
+
+What failed:
+
+- **The stage-1 loop deck had no operating point at the two slow crossings.** At
+  slow_cold_fast_passives the transient fallback left the stage dead (loop gain -187 dB at 1 kHz), and
+  at slow_cold_high it ran past the bench's 30 minutes. Operating-point decks at slow_cold showed the
+  same failure with the bias block replaced by ideal currents, with the load stage replaced by
+  capacitors, with the schematic MDAC and with the summing nodes fixed through resistors, so it is
+  not one block. The loop bench now retries such a deck after a start-up transient from power-down,
+  seeded with the bias block's final state; it was not run again at the crossed corners.
+- **The settle deck's operating point failed at slow_cold_high** even with PD high and the 1 Tohm
+  shunt that carries it at slow_cold. It is listed here and not mended.
+- **The OTA's gain with the outputs 0.4 V from the common mode is 50.3 to 50.4 dB at the fast, hot
+  crossings**, against the 52 dB that the gain budget takes at the slow corners. The curvature it
+  causes is calibrated with the stage gain only to first order, so the model will carry it.
 
 Open misses
 -----------

@@ -17,11 +17,28 @@ code with q gives each fragment's weight. The output is encoded as D = sum W_j(D
  VREFP,VREFN,VCM --> DAC switches and capacitive thresholds of every stage
 ```
 
-Stages 1 to 3 are `stage_cal` (split-capacitor `mdac_cal`), stages 4 to 8 are plain scaled `stage`
-copies, and every block is a hand-written SPICE subcircuit under `circuits/`. The q, SEL and polarity
-generator is `rtl/arrpipe_qgen.sv`. It runs inside the transistor benches through ngspice's d_cosim
-with Icarus and drives the macro's pins through kit standard-cell buffers. The encoder, the
-measurements and the converter benches are the Python package `arrpipe/`.
+Stage 1 is `stage1`, built from cells drawn for it (`mdac_s1`, `bootstrap_s1`, the OTA unit at four and
+the CMFB), stages 2 and 3 are `stage_cal` (split-capacitor `mdac_cal`), stages 4 to 8 are plain scaled
+`stage` copies, and every block is a hand-written SPICE subcircuit under `circuits/`. The q, SEL and
+polarity generator is `rtl/arrpipe_qgen.sv`. It runs inside the transistor benches through ngspice's
+d_cosim with Icarus and drives the macro's pins through kit standard-cell buffers. The encoder, the
+measurements and the command benches are the Python package `arrpipe/`.
+
+The stage-1 core is drawn by short gdstk scripts under `layout/` that place the kit's own PCells and
+standard cells: the OTA unit, the CMFB, the stage-1 MDAC with its common-centroid capacitor array, the
+stage-1 bootstrap switch, and the comparators (one cell for every stage, one for the flash at Vr/2).
+Each cell has its own sign-off configuration under `signoff/` (DRC, LVS, capacitance extraction and
+one row of its own). The converter configuration simulates the extraction of the OTA, CMFB, MDAC and
+bootstrap switch wherever they are instantiated; the comparators are still simulated from their
+schematics (see `signoff/pending`).
+
+| OTA unit | CMFB | stage-1 MDAC |
+|---|---|---|
+| ![OTA](doc/ota_layout.png) | ![CMFB](doc/cmfb_layout.png) | ![MDAC](doc/mdac_s1_layout.png) |
+
+| comparator | stage-1 bootstrap switch |
+|---|---|
+| ![comparator](doc/comparator_layout.png) | ![bootstrap](doc/bootstrap_s1_layout.png) |
 
 ## Results
 
@@ -49,30 +66,39 @@ power-down current are not known yet.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with numpy and matplotlib, the IHP SG13G2 kit
-under `PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a `signoff run` whose
-last line reads SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog, KLayout's Python module, Python 3 with numpy, matplotlib
+and gdstk, the IHP SG13G2 kit under `PDK_ROOT`, and the `signoff` command, the project's sign-off
+tool. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
-Main job, 64 conversions at the typical corner, printing the SNDR and writing the spectrum to
-`doc/tran64_spectrum.png` (about 75 CPU-minutes, 20 minutes on four cores):
-
-    make tran64
-
-Tests and the whole sign-off run (this is what CI runs):
+Tests and the whole sign-off run, the converter configuration and every drawn cell's own (this is
+what CI runs):
 
     make check
 
-`make sizing` rebuilds the gm/ID and switch tables in `sizing/tables/`.
+One bench at one corner:
+
+    signoff sim signoff/arrpipe.toml BENCH --corner CORNER
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws every cell into `build/gds` and its picture into `doc/` |
+| `make tran64` | 64 conversions at typical, SNDR, and the spectrum into `doc/tran64_spectrum.png` |
+| `make mismatch` | the stage runs at typical with five mismatch seeds, for the spread of the fragment weights |
+| `make crossed` | each block's shortest bench once at the crossed corners of `benches/crossed.toml` |
+| `make sizing` | the gm/ID and switch tables in `sizing/tables/` |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `circuits/` | one subcircuit a block: ota, cmfb, mdac_cal, mdac, bootstrap, comparator, bias, phases, and the parents stage_cal, stage, flash, arrpipe |
-| `benches/` | ngspice decks (loop, ota_gain, settle, thresholds, bootstrap, bias, phases, qgen) and `converter.toml`, the configuration of the convert and wake benches, which are not in CI yet |
-| `arrpipe/` | encoder, spectrum, error and run-statistics measures, and the tran64, convert and wake command benches |
+| `circuits/` | one subcircuit a block: ota, cmfb, mdac_s1, mdac_cal, mdac, bootstrap_s1, bootstrap, comparator, comparator_half, bias, phases, and the parents stage1, stage_cal, stage, flash, arrpipe |
+| `layout/` | one gdstk script a drawn cell, and `sg13.py` with the kit's layers and PCells |
+| `benches/` | ngspice decks, and the configurations of the crossed-corner and mismatch runs |
+| `arrpipe/` | encoder, fits, spectrum, supply and run-statistics measures, and the loop, tran64, convert, wake and weights command benches |
 | `rtl/` | q, SEL and polarity generator |
 | `sizing/` | gm/ID and switch-resistance scripts and their tables |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the converter's and one a drawn cell), the locked limits and the pending list |
 | `tests/` | pytest tests, the Icarus reset test and planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the pictures above |
