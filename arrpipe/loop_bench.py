@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from . import bench
 
 START_UP = 2e-6             # PD falls at 5 ns; the bias starts within 250 ns
-FIRST_TRY = 900             # s of wall time for the loop deck on its own
+FIRST_TRY = 300             # s of wall time for the loop deck on its own; it takes under 110 CPU-s where it converges
 
 # The stage under test amplifies: ps psb pse pseb pa pab = 0 high 0 high high 0. Its load samples.
 AMPLIFY = "0 high 0 high high 0 vdd 0"
