@@ -287,10 +287,13 @@ configuration (extracted layout) unless stated otherwise.
 Loop bench on the stage cells
 -----------------------------
 
-The loop bench now breaks the loops of stages 1, 2 and 4 on their own cells: the MDAC (mdac_s1,
-mdac_cal and mdac), the bootstrap switches, the OTA at four, two and one units, the CMFB and the bias
-block, with the next stage sampling as load and the phases held in amplification. It prints each
-margin under pm_deg and cm_pm_deg, so the locked rows judge every loop.
+A second loop bench (``arrpipe/loop_bench.py``, ``make loop-cells``) breaks the loops of stages 1, 2
+and 4 on their own cells: the MDAC (mdac_s1, mdac_cal and mdac), the bootstrap switches, the OTA at
+four, two and one units, the CMFB and the bias block, with the next stage sampling as load and the
+phases held in amplification. It prints each margin under pm_deg and cm_pm_deg. It is not in CI yet,
+because its operating point is not reliable (below), so CI keeps the stage-1 bench with resistor
+switches and a bench mirror, which now runs on the extracted OTA and CMFB (81.0 and 74.4 degrees at
+typical, unit OTA 69.6 and 67.3 degrees).
 
 - **The three loops in one deck had no operating point.** Every homotopy failed and the transient
   fallback stopped on "timestep too small", because the 1 GH chokes that set the summing nodes hold
@@ -301,6 +304,15 @@ margin under pm_deg and cm_pm_deg, so the locked rows judge every loop.
   three side by side. KLU converged the stage-2 loop without that servo but not with it, so the
   default solver stays. The stage-4 deck still reaches its operating point through the transient
   fallback, which the bench prints.
+- **The operating point stayed unreliable.** In the first CI run with this bench the stage-1 and
+  stage-2 decks at slow_cold and slow_hot, and the stage-2 deck at typical, failed every homotopy and
+  the transient fallback ("timestep too small"), although the typical stage-2 deck had converged in
+  earlier runs; a comparator schematic with more fingers in the load was the only change. A retry
+  after a start-up transient from power-down, seeded with the bench's and the bias block's final
+  state, converged at slow_hot but not at typical, because with the phases held the CMFB node and the
+  load stage's boost nodes have no DC definition: the start-up transient ended with both outputs near
+  0.96 V. A held-phase AC bench needs every such node defined (the CMFB node at its refresh level, the
+  boosted gates at VDD above the input), which is the next step.
 - With the real cells the stage-1 margin fell from 81 to 72.5 degrees at typical (schematic), and
   the unit OTA in stage 4 has 63.0 degrees. With the extracted OTA, CMFB and MDAC the three margins
   are 71.4, 65.6 and 63.0 degrees and the common-mode margins 71.7, 65.9 and 63.6 degrees (typical, run
