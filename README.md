@@ -42,25 +42,29 @@ schematics (see `signoff/pending`).
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is extracted yet) and was printed by the
-whole `signoff run signoff/arrpipe.toml` of CI (`make check`, in a clean clone), which runs each bench
-at every corner of its row. The model, the calibration logic and the layout are not built yet, and
-every row that is not met stands in `signoff/pending`.
+The figures below were printed by the whole `signoff run signoff/arrpipe.toml` of CI (`make check`
+in a clean clone, commit 056010b), which runs each bench at every corner of its row. "Extracted"
+means that the OTA, CMFB, stage-1 MDAC and stage-1 bootstrap switch were simulated from their
+capacitance-only extraction, with every other block (the comparators among them) from its schematic.
+The model, the calibration logic and its flow are not built yet, and every row that is not met or not
+built stands in `signoff/pending`.
 
-| figure | limit | result | bench |
-|---|---|---|---|
-| SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 61.1 dB (SFDR 69.0 dB) | tran64 |
-| Stage-1 residue error at 45 ns | <= 0.4 mV | 0.030 to 0.132 mV over five corners | settle |
-| OTA phase margin, stage-1 loop | >= 55 deg | 77.4 to 83.6 deg over five corners | loop |
-| CMFB phase margin | >= 45 deg | 72.3 to 76.2 deg over five corners | loop |
-| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 1.4 to 27.6 mV over 100 runs (five corners), worst at fast_hot | thresholds |
-| Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias |
+| figure | limit | result | bench | netlist |
+|---|---|---|---|---|
+| Stage-1 residue error at 45 ns | <= 0.4 mV | 0.033 to 0.192 mV over five corners | settle | extracted |
+| OTA phase margin, stage-1 loop (resistor switches) | >= 55 deg | 77.4 to 84.0 deg over five corners | loop | OTA and CMFB extracted |
+| CMFB phase margin | >= 45 deg | 72.2 to 76.3 deg over five corners | loop | OTA and CMFB extracted |
+| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 2.6 to 24.6 mV over 100 runs, worst at slow_hot | thresholds | schematic |
+| Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias | schematic |
+| Wake-up code error | <= 1 LSB | 0 to 0.25 LSB at typical, slow_hot, fast_cold and fast_hot | wake | extracted |
+| Wake-up time (stretch) | <= 0.5 us | 0.33 to 0.43 us at the same four corners | wake | extracted |
+| Analog power-down current, fast_hot | (10 uA with the logic) | 9.2 uA (1 ms), 10.6 uA (2 us) | wake | extracted |
+| Power at 10 MS/s, typical | <= 6 mW | 1.84 mW | convert | extracted |
+| Largest code error of a 16-sample conversion | <= 2 LSB | 0.63 LSB at typical | convert | extracted |
 
-One bench and corner runs alone with `signoff sim signoff/arrpipe.toml BENCH --corner CORNER`. The
-whole converter (schematic, 2508 devices) simulates at 5.9 CPU-minutes a simulated microsecond with
-every stage converting, from two timing runs of the tran64 deck at typical (see `doc/design_notes.rst`). The convert and wake benches (`benches/converter.toml`)
-are not in the CI configuration yet, so power, the conversion error at the corners, wake-up and
-power-down current are not known yet.
+The whole converter simulated at 5.9 CPU-minutes a simulated microsecond from its schematic and runs
+about 1.5 times slower from the extracted cells (design notes). The power-down current at fast_hot
+is over the analog budget and is listed in `signoff/pending` with the logic it waits for.
 
 ![tran64 spectrum](doc/tran64_spectrum.png)
 
