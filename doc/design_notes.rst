@@ -345,6 +345,14 @@ decks and the three stage runs that give its weights at most four at a time, lon
   the last 1 us of the 2 us one, with 14.2 pC and 11.5 pC drawn at entry. The quiet interval took
   almost no time points (8042 accepted points for the whole 1 ms run against about 251 a converting
   period), and each run took about 15 CPU-minutes.
+- **The extraction slows the converter by about a quarter.** In the CI run on commit 056010b each
+  32-period wake run took 1114 to 1287 CPU-seconds (5.8 to 6.7 CPU-minutes a simulated microsecond)
+  with the OTA, CMFB, stage-1 MDAC and bootstrap switch extracted, against 894 to 970 CPU-seconds
+  from the schematic at typical; the stage runs took 521 to 548 CPU-seconds a corner. With convert
+  and wake at five corners the CI run took longer than 75 minutes.
+- **The analog power-down current misses at fast_hot.** The same run gave 9.19 uA over the last
+  100 us of the 1 ms power-down and 10.64 uA over the last 1 us of the 2 us one at fast_hot, against
+  0.23 to 0.51 uA (1 ms) at typical, slow_hot and fast_cold. The leaking devices are not found yet.
 - The comparators sit in their evaluation state while PD is high, and at the whole converter's
   PD-high operating point every latch is metastable with both outputs near 0.52 V, which draws about
   1.5 mA. In the wake runs they enter power-down from a resolved decision, and a resolved StrongARM

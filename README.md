@@ -62,8 +62,9 @@ built stands in `signoff/pending`.
 | Power at 10 MS/s, typical | <= 6 mW | 1.84 mW | convert | extracted |
 | Largest code error of a 16-sample conversion | <= 2 LSB | 0.63 LSB at typical | convert | extracted |
 
-The whole converter simulated at 5.9 CPU-minutes a simulated microsecond from its schematic and runs
-about 1.5 times slower from the extracted cells (design notes). The power-down current at fast_hot
+Each 32-period wake run took 1114 to 1287 CPU-seconds in this run (5.8 to 6.7 CPU-minutes a simulated
+microsecond) against 894 to 970 from the schematic cells, and the 29-period convert run at typical
+1064 CPU-seconds (design notes). The power-down current at fast_hot
 is over the analog budget and is listed in `signoff/pending` with the logic it waits for.
 
 ![tran64 spectrum](doc/tran64_spectrum.png)
