@@ -62,7 +62,7 @@ def main():
     sndr, sfdr = spectrum.figures(codes, CYCLES)
 
     plot = corner.folder / "tran64_spectrum.png"
-    spectrum.plot(codes, CYCLES, plot, f"tran64, schematic, {corner.name}")
+    spectrum.plot(codes, CYCLES, plot, f"tran64, {corner.name}")
     destination = os.environ.get("ARRPIPE_PLOT")
     if destination:
         shutil.copyfile(plot, pathlib.Path(destination))
@@ -73,7 +73,7 @@ def main():
     simulated = periods * levels.PERIOD * 1e6
     print("codes: " + " ".join(f"{code:g}" for code in codes))
     print(f"sndr_db = {sndr:.2f}")
-    print(f"sfdr_db_schematic = {sfdr:.2f}")
+    print(f"sfdr_db_circuit = {sfdr:.2f}")
     print(f"accepted_points_per_period = {total.accepted / periods:.0f}")
     print(f"rejected_points_per_period = {total.rejected / periods:.0f}")
     print(f"iterations_per_point = {total.iterations_per_point:.2f}")
