@@ -59,6 +59,7 @@ built stands in `signoff/pending`.
 | Wake-up code error | <= 1 LSB | 0 to 0.25 LSB at typical, slow_hot, fast_cold and fast_hot | wake | extracted |
 | Wake-up time (stretch) | <= 0.5 us | 0.33 to 0.43 us at the same four corners | wake | extracted |
 | Analog power-down current, fast_hot | (10 uA with the logic) | 9.2 uA (1 ms), 10.6 uA (2 us) | wake | extracted |
+| SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 60.95 dB (SFDR 68.97 dB) | tran64 | extracted |
 | Power at 10 MS/s, typical | <= 6 mW | 1.84 mW | convert | extracted |
 | Largest code error of a 16-sample conversion | <= 2 LSB | 0.63 LSB at typical | convert | extracted |
 
