@@ -56,17 +56,18 @@ built stands in `signoff/pending`.
 | CMFB phase margin | >= 45 deg | 72.2 to 76.3 deg over five corners | loop | OTA and CMFB extracted |
 | Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 2.6 to 24.6 mV over 100 runs, worst at slow_hot | thresholds | schematic |
 | Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias | schematic |
-| Wake-up code error | <= 1 LSB | 0 to 0.25 LSB at typical, slow_hot, fast_cold and fast_hot | wake | extracted |
+| Wake-up code error | <= 1 LSB | 0 to 0.25 LSB at typical, slow_hot, fast_cold and fast_hot; no operating point at slow_cold | wake | extracted |
 | Wake-up time (stretch) | <= 0.5 us | 0.33 to 0.43 us at the same four corners | wake | extracted |
 | Analog power-down current, fast_hot | (10 uA with the logic) | 9.2 uA (1 ms), 10.6 uA (2 us) | wake | extracted |
 | SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 60.95 dB (SFDR 68.97 dB) | tran64 | extracted |
-| Power at 10 MS/s, typical | <= 6 mW | 1.84 mW | convert | extracted |
-| Largest code error of a 16-sample conversion | <= 2 LSB | 0.63 LSB at typical | convert | extracted |
+| Power at 10 MS/s, typical | <= 6 mW | 1.84 mW (1.48 to 2.60 mW at slow_hot and the fast corners) | convert | extracted |
+| Largest code error of a 16-sample conversion | <= 2 LSB | 0.57 to 0.76 LSB at four corners; no operating point at slow_cold | convert | extracted |
 
 Each 32-period wake run took 1114 to 1287 CPU-seconds in this run (5.8 to 6.7 CPU-minutes a simulated
 microsecond) against 894 to 970 from the schematic cells, and the 29-period convert run at typical
 1064 CPU-seconds (design notes). The power-down current at fast_hot
-is over the analog budget and is listed in `signoff/pending` with the logic it waits for.
+is over the analog budget, and at slow_cold the whole converter's operating point fails, so convert
+and wake give no value there; both are listed in `signoff/pending`.
 
 ![tran64 spectrum](doc/tran64_spectrum.png)
 
