@@ -463,6 +463,11 @@ What failed:
 Open misses
 -----------
 
+- **The whole converter has no operating point at slow_cold with the extracted stage-1 cells.** In
+  the CI run on commit 056010b the convert and wake decks at slow_cold failed every homotopy with PD
+  high and KLU, and the transient fallback stopped with "timestep too small", so both benches gave no
+  value there. The settle deck met the same failure earlier and converges with PD high and a 1 Tohm
+  shunt on every node; the converter decks do not have that shunt yet.
 - **The settle bench's operating point failed at slow_cold and slow_hot**, so those runs measured
   nothing. Operating-point decks at slow_cold showed that the bias and the phase generator converge
   alone but not together with PD low, that with PD high stage 1 still failed with or without its
