@@ -118,11 +118,3 @@ def weights_from_runs(corner, stage_jobs):
     for index, (work, _, ends) in enumerate(stage_jobs):
         gains[index], shifts[index] = measure(waves.read(work / "stage.txt"), corner.vdd, ends)
     return encoder.weights_from_stages(gains, shifts, levels.VR), gains, shifts
-
-
-def weights(corner, folder):
-    """Weights of stages 1 to 3, one simulation each, run side by side; returns weights and CPU seconds."""
-    stage_jobs = jobs(corner, folder)
-    cpu = sum(bench.run_all([(work, text, "stage") for work, text, _ in stage_jobs]))
-    found, gains, shifts = weights_from_runs(corner, stage_jobs)
-    return found, gains, shifts, cpu

@@ -49,7 +49,7 @@ def run_deck(corner, kind):
     return text, edges, entry, release, stop
 
 
-def judge(corner, work, weights, edges, entry, release, stop):
+def judge(corner, kind, work, weights, edges, entry, release, stop):
     """Settled code, codes after release, error and wake-up time, and the power-down currents."""
     columns = waves.read(work / "converter.txt")
     time = columns["time"]
@@ -67,8 +67,7 @@ def judge(corner, work, weights, edges, entry, release, stop):
     settled = wake.settled_code(codes[finished], SETTLED)
     error, wake_time = wake.figures(record.edges, codes, [(release, stop)], settled)
 
-    window = WINDOWS["long"] if release - entry > 10e-6 else WINDOWS["short"]
-    start = release - window
+    start = release - WINDOWS[kind]
     analog = [supply.mean_current(time, columns[f"i({source})"], start, release)
               for source in converter.SUPPLY_SOURCES]
     pd_current = sum(abs(value) for value in analog)
@@ -97,7 +96,7 @@ def main():
     errors, wakes, currents = [], [], []
     for index, (kind, work, _, edges, entry, release, stop) in enumerate(runs):
         settled, after, error, wake_time, pd_current, entry_charge, buffers = judge(
-            corner, work, weights, edges, entry, release, stop)
+            corner, kind, work, weights, edges, entry, release, stop)
         run_stats = stats.read((work / "converter.log").read_text(errors="replace"))
         errors.append(error)
         wakes.append(wake_time)
