@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. A
+The plan was reviewed before any circuit was drawn, by working concrete cases through it. A
 second review of the plan and the specification followed. Each finding that held is listed below with
 the fix and the test or run that covers it. Rows whose covering part is not built yet say so, and that
 part stands in ``signoff/pending``.

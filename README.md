@@ -71,6 +71,9 @@ and wake give no value there; both are listed in `signoff/pending`.
 
 ![tran64 spectrum](doc/tran64_spectrum.png)
 
+The spectrum above is from the tran64 run of an earlier CI run at typical, with every block from its
+schematic (61.1 dB); `make tran64` redraws it.
+
 ## Use
 
 The project needs ngspice 45, Icarus Verilog, KLayout's Python module, Python 3 with numpy, matplotlib
