@@ -1,7 +1,10 @@
 """Deck parts and the ngspice run shared by the converter benches."""
 
+import fcntl
+import hashlib
 import os
 import pathlib
+import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = ["stage1", "stage_cal", "stage", "flash", "arrpipe"]
 EDGE = 300e-12              # CLK and logic edges at the pins
 WORKERS = 4                 # ngspice runs of one bench at once, beside signoff's own workers
+SHARED = ROOT / "build" / "shared_runs"     # stage runs that several benches at one corner need
 
 
 class Corner:
@@ -36,8 +40,12 @@ class Corner:
 
 
 def includes(corner):
-    """Models, cells and parents. Converter runs take looser tolerances (see the design notes)."""
-    lines = [f".include {corner.header}", ".option reltol=1e-3 klu", f".include {corner.netlist}"]
+    """Models, cells and parents. Converter runs take looser tolerances (see the design notes).
+
+    A 1 Tohm shunt from every node to ground gives the capacitor-only nodes a DC path: without it the
+    whole converter has no operating point at slow_cold (as the settle deck).
+    """
+    lines = [f".include {corner.header}", ".option reltol=1e-3 klu rshunt=1e12", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     return "\n".join(lines)
 
@@ -128,7 +136,57 @@ def run(deck_text, folder, name, limit=None):
     return cpu
 
 
+def content_key(deck_text):
+    """Hash of what ngspice reads: each .include line is replaced by the file's lines, comments dropped.
+
+    Benches at one corner write the same deck into different run folders, with the same models and
+    cells under different paths; their keys agree.
+    """
+    digest = hashlib.sha256()
+    for line in deck_text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = pathlib.Path(words[1].strip('"'))
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+            line = "\n".join(text for text in path.read_text().splitlines() if not text.lstrip().startswith("*"))
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:32]
+
+
+def run_shared(deck_text, folder, name, store=None):
+    """run(), or a copy of the same deck's finished run when another bench made it first.
+
+    A lock on the deck's key makes a second bench wait for the first run rather than repeat it.
+    Returns the CPU seconds spent here (0 for a copy).
+    """
+    store = pathlib.Path(store or SHARED)
+    store.mkdir(parents=True, exist_ok=True)
+    key = content_key(deck_text)
+    folder = pathlib.Path(folder)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        finished = store / key
+        if finished.is_dir():
+            shutil.copytree(finished, folder, dirs_exist_ok=True)
+            (folder / "shared.txt").write_text(f"copied from {finished}\n")
+            return 0.0
+        cpu = run(deck_text, folder, name)
+        partial = store / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        shutil.copytree(folder, partial)
+        partial.rename(finished)
+        return cpu
+
+
 def run_all(runs, workers=WORKERS):
-    """Run (folder, deck, name) jobs, at most `workers` at a time, in the order given; CPU seconds of each."""
+    """Run (folder, deck, name[, shared]) jobs, at most `workers` at a time, in the order given.
+
+    A job marked shared goes through run_shared. Returns the CPU seconds of each.
+    """
+    def one(job):
+        folder, text, name, *shared = job
+        return (run_shared if shared and shared[0] else run)(text, folder, name)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(job[1], job[0], job[2]), runs))
+        return list(pool.map(one, runs))

@@ -19,7 +19,7 @@ def main():
     stage_jobs = stages.jobs(corner, corner.folder)
 
     # the converter run is the longest, so it starts first
-    runs = [(work, text, "converter")] + [(folder, deck, "stage") for folder, deck, _ in stage_jobs]
+    runs = [(work, text, "converter")] + [(folder, deck, "stage", True) for folder, deck, _ in stage_jobs]
     cpu = bench.run_all(runs)
     weights, gains, _ = stages.weights_from_runs(corner, stage_jobs)
     print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))

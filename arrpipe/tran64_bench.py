@@ -43,7 +43,7 @@ def main():
 
     # longest runs first, so that the stage runs fill in behind them
     runs = [(work, text, "converter") for work, text, _ in segments]
-    runs += [(work, text, "stage") for work, text, _ in stage_jobs]
+    runs += [(work, text, "stage", True) for work, text, _ in stage_jobs]
     cpu = bench.run_all(runs)
     converter_cpu = sum(cpu[:SEGMENTS])
     stage_cpu = sum(cpu[SEGMENTS:])

@@ -88,7 +88,7 @@ def main():
     stage_jobs = stages.jobs(corner, corner.folder)
 
     jobs = [(work, text, "converter") for _, work, text, *_ in runs]
-    jobs += [(work, text, "stage") for work, text, _ in stage_jobs]
+    jobs += [(work, text, "stage", True) for work, text, _ in stage_jobs]
     cpu = bench.run_all(jobs)
     weights, gains, _ = stages.weights_from_runs(corner, stage_jobs)
     print("stage gains: " + ", ".join(f"{gain:.4f}" for gain in gains))
