@@ -180,6 +180,45 @@ Start-up and power-down
   0.305 V 150 ns after release. The outputs still leave the parking at about 0.4 V common mode,
   because the running OTA out-pulls the 2 kohm parking switches while pdk is high, and that error now
   halves each period. tran64 waits seven periods before its first judged sample.
+- **Power-down current was 9.19 uA at fast_hot** (wake bench, extracted stage-1 cells), against 0.23
+  to 0.51 uA at the other corners run. It is spread over many devices, and each of them leaks as
+  the kit's models predict. A scratch deck of the whole converter with PD high and CLK stopped, and a
+  0 V source in the supply and VCM feed of every block, gave the split below at fast_hot (operating
+  point with PD high, extracted stage-1 cells, comparator supplies from the same deck with their
+  latches held resolved). It adds up to 8.8 uA, while the wake bench gives 7.23 uA from VDD and
+  1.96 uA from VCM over its last 100 us.
+
+  ================================  ==========  ===========================================
+  block                             current     devices
+  ================================  ==========  ===========================================
+  phases, from VDD                  3.82 uA     output devices of the four phase drivers and
+                                                the two strobe drivers (2.84 uA)
+  OTAs, from VCM                    1.72 uA     output NMOS (XN2, XN3) with the gate at 0 V
+                                                and the parked output at 0.57 V
+  OTAs, from VDD                    1.37 uA     XNX mirrored by XPD into XPT, output PMOS
+  comparators and flash, from VDD   0.74 uA     minimum-length logic of 19 comparators
+  MDACs, bias, CMFBs, bootstraps    0.85 uA     fragment logic, bias core MN2 stack (137 nA)
+  comparator inputs, from VCM       0.24 uA     input transmission gates of the next stage
+  ================================  ==========  ===========================================
+
+  At ff and 85 C a 1 um lv NMOS with VDD across it and its gate at 0 V leaks 1.9 nA at L = 0.13 um
+  and 13 nA at L = 0.5 um, because the threshold falls with length. A minimum-length PMOS leaks
+  4.3 nA. These are 50 to 90 times the typical values and about 20 times the slow_hot ones, which
+  is the ratio the wake bench shows, so nothing beyond subthreshold leakage is needed to explain it.
+  Gate and junction leakage are below 0.3 uA in all.
+- **The OTA tail mirror was left half on in power-down.** The CMFB ties cmfb to vbias, which sits at
+  18 mV, so XNX leaks about 22 nA a unit into the diode XPD. That holds control 0.12 V below VDD, and
+  XPT copies the leakage 1.5 times into the tail, from where it flows through the input pair and the
+  x1 pull-downs. A 1/0.13 um PMOS from control to VDD, driven by pdb like XPU, cut the OTA supply
+  from 338 to 209 nA in stage 1 and from 127 to 70 nA in a unit OTA, 0.58 uA for the converter at
+  fast_hot and 0.03 uA at typical (same deck, extracted OTA netlist with the device added). It is
+  not in the drawn OTA yet.
+- **The remaining leakage needs power gating.** The phase and strobe drivers hold 96 um minimum-length
+  PMOS off against VDD (0.34 uA each at fast_hot) and 48 um NMOS off against the high complements
+  (0.11 uA each), and the OTA output NMOS hold the parked outputs against ground (66 nA a side a unit).
+  Without the OTA fix the analog total is about 9 uA, and with it about 8.6 uA, so the 5 uA budget
+  at ff, 1.32 V and 85 C needs a switched supply for the phase drivers (or long or thick-oxide
+  output devices) and a series device under the OTA output stage. Neither is built.
 
 Drawn stage-1 core
 ------------------
