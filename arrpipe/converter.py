@@ -63,6 +63,9 @@ def deck(corner, input_lines, periods, pd_lines, edges=None, stop=None, step_lim
     return f"""arrpipe whole-converter transient
 .option num_threads=1 acct
 {bench.includes(corner)}
+* Trapezoidal integration takes a third fewer Newton iterations than gear here, with codes as close
+* to a reltol=1e-4 gear run as gear at 1e-3 (see the design notes).
+.option method=trap
 {bench.supplies(corner.vdd)}
 * INPUT
 {input_lines}

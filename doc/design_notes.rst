@@ -389,6 +389,14 @@ decks and the three stage runs that give its weights at most four at a time, lon
   with the OTA, CMFB, stage-1 MDAC and bootstrap switch extracted, against 894 to 970 CPU-seconds
   from the schematic at typical; the stage runs took 521 to 548 CPU-seconds a corner. With convert
   and wake at five corners the CI run took longer than 75 minutes.
+- **The whole converter had no operating point at slow_cold with the extracted stage-1 cells.** In
+  the CI run on commit 056010b the convert and wake decks at slow_cold failed every homotopy with PD
+  high and KLU, and the transient fallback stopped with "timestep too small", so both benches gave no
+  value there. An operating-point deck made from that convert deck failed the same way, and converged
+  by dynamic gmin stepping in 13 s once ``.option rshunt=1e12`` was added, as in the settle deck. The
+  converter and stage decks now carry the shunt. convert at slow_cold then gave 0.518 LSB and 1.42 mW
+  (run of the bench alone on commit 3656b7e, extracted stage-1 OTA, CMFB, MDAC and bootstrap switch,
+  the rest from schematics), 6.23 CPU-minutes a simulated microsecond.
 - **The analog power-down current misses at fast_hot.** The same run gave 9.19 uA over the last
   100 us of the 1 ms power-down and 10.64 uA over the last 1 us of the 2 us one at fast_hot, against
   0.23 to 0.51 uA (1 ms) at typical, slow_hot and fast_cold. The leaking devices are not found yet.
@@ -502,11 +510,6 @@ What failed:
 Open misses
 -----------
 
-- **The whole converter has no operating point at slow_cold with the extracted stage-1 cells.** In
-  the CI run on commit 056010b the convert and wake decks at slow_cold failed every homotopy with PD
-  high and KLU, and the transient fallback stopped with "timestep too small", so both benches gave no
-  value there. The settle deck met the same failure earlier and converges with PD high and a 1 Tohm
-  shunt on every node; the converter decks do not have that shunt yet.
 - **The settle bench's operating point failed at slow_cold and slow_hot**, so those runs measured
   nothing. Operating-point decks at slow_cold showed that the bias and the phase generator converge
   alone but not together with PD low, that with PD high stage 1 still failed with or without its
