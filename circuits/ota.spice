@@ -33,9 +33,10 @@ XP3 outn ib vdd vdd sg13_lv_pmos w=28u l=0.5u ng=14     ; 35 uA, seven times XPB
 * The bias stops in power-down, and the tail then leaks enough into x1p and x1n
 * to lift them to the supply, which turns the output NMOS fully on against the
 * CMFB's parking switches. The PMOS mirror gates go to VDD and x1 to ground.
-XPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; drives one small gate
+XPI pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u          ; drives two small gates
 XNI pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XPU ib pdb vdd vdd sg13_lv_pmos w=1u l=0.13u            ; minimum switch, the bias is off whenever pd is high
+XPX control pdb vdd vdd sg13_lv_pmos w=1u l=0.13u       ; minimum switch like XPU, XNX still leaks with cmfb parked at vbias
 XDP x1p pd vss vss sg13_lv_nmos w=0.5u l=0.13u          ; minimum switch, static in power-down
 XDN x1n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 

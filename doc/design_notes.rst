@@ -149,7 +149,8 @@ simulated microsecond over whole runs, operating point and warm-up included), it
 
 The machine was shared with other runs during both, so the CPU figures can be a few percent off;
 the point and iteration counts are exact for these decks. The OTA's power-down clamps came after
-these runs and bring the converter to 2508 devices, which are static while PD is low.
+these runs and bring the converter to 2508 devices (2516 with the OTA's control pull-up), which
+are static while PD is low.
 
 Start-up and power-down
 -----------------------
@@ -211,8 +212,16 @@ Start-up and power-down
   XPT copies the leakage 1.5 times into the tail, from where it flows through the input pair and the
   x1 pull-downs. A 1/0.13 um PMOS from control to VDD, driven by pdb like XPU, cut the OTA supply
   from 338 to 209 nA in stage 1 and from 127 to 70 nA in a unit OTA, 0.58 uA for the converter at
-  fast_hot and 0.03 uA at typical (same deck, extracted OTA netlist with the device added). It is
-  not in the drawn OTA yet.
+  fast_hot and 0.03 uA at typical (same deck, extracted OTA netlist with the device added). The
+  device (XPX) is now drawn in the free gap right of XPR, and pdb reaches its gate on Metal4 over
+  the ib wire, away from the inputs. A scratch operating point at fast_hot with PD
+  high, one extracted unit OTA with the extracted CMFB, inputs at 0 V and VCM at 0.57 V gave 64 nA
+  from the OTA's supply against 121 nA with the cell as drawn before, with control at VDD instead
+  of 0.14 V below it and the tail at 12 mV instead of 84 mV. The pdb wire puts 1.6 fF on control,
+  and the loop bench at typical (extracted OTA and CMFB) gave common-mode margins of 73.98 and
+  66.82 degrees for stage 1 and the unit OTA against 74.38 and 67.25 degrees before. The
+  differential margins (80.98 and 69.56 degrees), the ota_gain figures at typical (62.05 dB at mid
+  swing, 55.72 dB at +-0.4 V) and the unit cell's 54.8 dB at slow_hot are unchanged.
 - **The remaining leakage needs power gating.** The phase and strobe drivers hold 96 um minimum-length
   PMOS off against VDD (0.34 uA each at fast_hot) and 48 um NMOS off against the high complements
   (0.11 uA each), and the OTA output NMOS hold the parked outputs against ground (66 nA a side a unit).
@@ -240,7 +249,7 @@ configuration (extracted layout) unless stated otherwise.
      - worst corner
    * - ota (unit, stage 1 places four)
      - 54.0 x 23.1 um
-     - 92 fF
+     - 96 fF
      - ota.gain_db, outputs 0.4 V from the common mode (>= 52 dB)
      - 54.8 dB at slow_hot
    * - cmfb

@@ -97,6 +97,23 @@ via(top, -8.8, Y_IB, "Metal2", "Metal3")
 pin(top, "Metal3", "ib", -8.95, WELL_TOP - 0.6, -8.65, WELL_TOP)
 vline(top, "Metal3", -8.8, Y_IB, WELL_TOP)
 
+# control pull-up XPX, in the gap right of XPR
+# pdb crosses on Metal4 over the ib wire, which keeps it off the inputs, and climbs to the gate
+# beside the control column.
+xpx = Mos(top, "pmos", 10.4, Y_PMOS, 1.0, 0.13)
+xpx.extend([0], Y_PMOS + 2.4)
+bar = xpx.gate(0)
+x_gate = (bar[0] + bar[2]) / 2
+via(top, -10.3, Y_IB, "Metal3", "Metal4")
+hline(top, "Metal4", -10.3, x_gate, Y_IB)
+via(top, x_gate, Y_IB, "Metal3", "Metal4")
+vline(top, "Metal3", x_gate, Y_IB, Y_GATE)
+via(top, x_gate, Y_GATE, "Metal1", "Metal3")
+via(top, xpx.strips[1], Y_PMOS + 0.25, "Metal1", "Metal2")
+hline(top, "Metal2", xpx.strips[1], 11.43, Y_PMOS + 0.25)
+via(top, 11.43, Y_PMOS + 0.25, "Metal2", "Metal3")
+vline(top, "Metal3", 11.43, Y_GATE, Y_PMOS + 0.25)           # control
+
 # bias mirror: XPC, XPN, XPF, XPB, XPT, XPD, XPR
 for x in (-8.43, -6.55, 8.13):                               # XPC, XPN, XPR
     d = Mos(top, "pmos", x, Y_PMOS, 2, 0.5)
