@@ -265,13 +265,32 @@ configuration (extracted layout) unless stated otherwise.
   devices are folded about a centre strip (offset now -0.6 to -1.1 mV). Decision time at 1 mV grew
   from 0.70 ns in the schematic to 1.05 ns at typical and 1.60 ns at slow_cold, within the 3 ns that
   the timing plan gives the decision.
-- **The extracted comparator collapses the loop margins of stages 1 and 2.** With it in the sampling
-  stage-2 load, the stage-1 loop at typical crossed at 135 MHz with 40.5 degrees against 61 MHz and
-  71.4 degrees with the schematic comparator, and stage 2 fell from 65.6 to 50.5 degrees. The
-  operating points are equal, the drop stays when every coupling capacitor of the extraction is
-  removed, and the device list matches the schematic, so the cause is not found. Until it is, the
-  converter configuration simulates both comparators from their schematics, and the item stands in
-  ``signoff/pending``.
+- **The extracted comparator seemed to collapse the loop margins of stages 1 and 2.** With it in the
+  sampling stage-2 load, the stage-1 loop of the stage-cell loop bench at typical crossed at 135 MHz
+  with 40.5 degrees, against 61 MHz and 71.4 degrees with the schematic comparator, and stage 2 fell
+  from 65.6 to 50.5 degrees. The comparator itself is not the cause. The kit's cap_cmim declares no
+  ``m`` parameter, and ngspice then passes a subcircuit multiplier into a nested cap_cmim only when
+  some line of the deck, even inside a subcircuit that is never instantiated, calls cap_cmim with
+  ``m``. In that bench the only such line was the comparator schematic's input capacitor (m=8). The
+  extraction lists the eight units one by one, so with it the Miller capacitors of the stage-1 OTA
+  (m=4) and of the load's OTA (m=2) stayed at one unit, 110 fF instead of 439 and 219 fF, as the
+  device listing of the run shows. A deck with one cap_cmim in a subcircuit called with m=4 gives
+  110 fF alone and 439 fF once any cap_cmim line with ``m`` is read. MOS devices and rppd declare
+  ``m`` and scale in both cases.
+- The extracted comparator loads the stage-1 output slightly more, not less: 724 fF a side at 1 MHz
+  against 701 fF with the schematic (load current through zero-volt probes in the loop deck). With a
+  never-instantiated cap_cmim line with ``m`` added to the deck, the extracted comparator gives 71.2
+  degrees at 61.2 MHz in stage 1 (common mode 71.6 degrees), against 71.4 degrees at 61.3 MHz with
+  the schematic comparator (typical, the bench's cells with the extracted OTA, CMFB, stage-1 MDAC
+  and stage-1 bootstrap switch). The stage-2 deck gave no margin, because its operating point was
+  not found at typical (see Loop bench on the stage cells), but its device listing shows the same
+  fault: both OTAs (m=2) reach their Miller capacitors with m=2 when the comparator schematic or the
+  added line is read, and with m=1 otherwise.
+- The converter decks read ``circuits/arrpipe.spice``, whose decoupling capacitors carry ``m``, and
+  the loop, OTA gain and settling benches have capacitor lines with ``m`` of their own, so only the
+  stage-cell loop bench depended on the comparator schematic. Its deck must read such a line itself,
+  for example by including the converter's top level as the converter decks do. The converter
+  configuration still simulates both comparators from their schematics.
 - **Stage-1 bootstrap switch.** Four 2 um fingers in a thin-oxide row, the thick-oxide devices under
   one ThickGateOx shape, and the 11.3 um boost capacitor above. The first layout doubled the tracking
   residue at slow_cold (0.057 to 0.106 mV rms), because the boosted gate had 1.9 fF to a vdd trunk
