@@ -24,10 +24,17 @@ build/gds/%.gds: layout/%.py layout/sg13.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# tran64 runs four ngspice jobs of its own, so signoff keeps three cores fewer
+# The converter benches run up to four ngspice jobs each, so signoff keeps three cores fewer. The
+# drawn cells' own configurations run beside it, on the cores that its first benches leave idle.
 signoff: rtl layout
-	signoff run $(CONFIG) -j $$(( $$(nproc) > 4 ? $$(nproc) - 3 : 1 ))
-	for config in $(ANALOG); do signoff run $$config || exit 1; done
+	mkdir -p build
+	( status=0; for config in $(ANALOG); do signoff run $$config || status=1; done; exit $$status ) \
+	    > build/analog_signoff.log 2>&1 & \
+	analog=$$!; \
+	signoff run $(CONFIG) -j $$(( $$(nproc) > 4 ? $$(nproc) - 3 : 1 )); converter=$$?; \
+	wait $$analog; cells=$$?; \
+	cat build/analog_signoff.log; \
+	test $$converter -eq 0 && test $$cells -eq 0
 
 # main job: 64 conversions at the typical corner, SNDR and spectrum
 tran64: rtl

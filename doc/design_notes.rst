@@ -115,6 +115,58 @@ Converter runs
   to the next flip-flop is three stages, and release timing is unchanged at the five corners, but
   that race was not stressed on its own.
 
+- **Gear integration cost a third more iterations than the trapezoidal rule.** With convert, wake
+  and tran64 at every corner, the CI run on commit 056010b took about 78 minutes. We ran the convert
+  deck of that run at typical (extracted stage-1 OTA, CMFB, MDAC and bootstrap switch, with the
+  1 Tohm shunt) three ways, each as one ngspice run:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - integration
+       - accepted points
+       - rejected points
+       - Newton iterations
+       - CPU seconds
+       - max_error_lsb
+     * - gear, reltol 1e-4 (reference)
+       - 17446
+       - 6718
+       - 88368
+       - 2299
+       - 0.721
+     * - gear, reltol 1e-3 (as before)
+       - 7020
+       - 2322
+       - 38816
+       - 1167
+       - 0.626
+     * - trapezoidal, reltol 1e-3
+       - 4363
+       - 1126
+       - 25553
+       - 767
+       - 0.585
+
+  Against the reference, gear at 1e-3 and the trapezoidal rule each give 15 of the 16 codes exactly
+  and one code 1 LSB apart, a different sample in each. Gear at 1e-3 with an abstol
+  of 1e-9 took 38297 iterations and gave the same codes as without it. Converter decks now integrate with the trapezoidal
+  rule. The stage decks that give the weights keep gear. The wake bench at typical on the
+  trapezoidal rule (run of the bench alone, same cells) gave the same figures as CI run 2 with gear:
+  no code error, wake-up in 0.431 us, and 0.232 and 1.823 uA of power-down current against 0.226
+  and 1.790 uA. Its two converter runs took 695 and 747 CPU-seconds against 1114 and 1217. The entry
+  charge of the 1 ms run moved from 14.58 to 11.82 pC, which is now equal to the 2 us run's.
+  CPU seconds moved by up to a quarter with the machine's load, so the iteration counts are the
+  figures to compare.
+- **Every converter bench repeated the same stage runs.** tran64, convert and wake each ran the
+  three stage decks at their corner, eleven sets of about 550 CPU-seconds in a CI run. The decks are
+  identical apart from the paths of the models and cells, so a bench now keys each stage deck by
+  what ngspice reads (every include expanded, comments dropped) and reuses a finished run of another
+  bench at the same corner, or waits for it under a lock (``bench.run_shared``). Five sets remain.
+- The drawn cells' own configurations took 478 s one after another (mdac_s1 189 s, the comparators
+  113 and 115 s). ``make signoff`` now runs them beside the converter's configuration, whose first
+  benches leave three cores idle.
+
 Simulation cost of the whole converter at typical, from `.option acct` and `rusage all` in two runs of
 12 and 20 periods of the tran64 deck (PD released at 5 ns, every stage converting in the last eight
 periods, which are the ones counted):
