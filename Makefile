@@ -38,7 +38,7 @@ tran64: rtl
 mismatch: rtl layout
 	signoff sim benches/mismatch.toml weights --corner typical --samples 5 --out build/mismatch
 
-# the loop bench on the stage cells, outside CI until its operating point converges at every corner
+# the loop bench on the stage cells, outside CI until its operating point converges at slow_cold
 loop-cells: rtl layout
 	signoff sim benches/loop_cells.toml loop_cells --corner typical --out build/loop_cells
 

@@ -1,72 +1,105 @@
-"""loop bench: differential and common-mode loop margins of stages 1, 2 and 4 on their own cells.
+"""loop bench: differential and common-mode loop margins of stages 1, 2 and 4 on their own cells."""
 
-Each stage amplifies with its phases held, with the next stage sampling as its load and its
-current from the bias block. The loops are broken at the OTA inputs and at the cmfb node by
-Middlebrook's double injection. The three stages run as separate decks side by side, because
-the operating point of all three in one circuit failed every homotopy.
-
-At slow and cold corners the stage-1 deck failed every homotopy, and the transient fallback could
-leave the stage dead or run for half an hour. A deck that fails or runs out of time is run again
-after the stage has started up in a transient from power-down, as the settle bench does, with the
-bias block's final state as its nodeset. Seeding every stage so slowed the typical stage-2 deck,
-whose own operating point converges, so the seed is only the second try.
-"""
-
-import math
-from concurrent.futures import ThreadPoolExecutor
+import re
+import sys
 
 from . import bench
 
-START_UP = 2e-6             # PD falls at 5 ns; the bias starts within 250 ns
-FIRST_TRY = 300             # s of wall time for the loop deck on its own; it takes under 110 CPU-s where it converges
+CHOKE = 1e9                 # H; the chokes below are open above 100 Hz
+LIMIT = 300                 # s for one stage deck; a failing operating point can run for 15 minutes
 
 # The stage under test amplifies: ps psb pse pseb pa pab = 0 high 0 high high 0. Its load samples.
 AMPLIFY = "0 high 0 high high 0 vdd 0"
 SAMPLE = "high 0 high 0 0 high pd pd vdd 0"
 CALIBRATED_LOAD = f"0 0 0 0 {SAMPLE} stage_cal wc=6.40 sw=0.5 scale=2 wboot=4"
+FRAGMENTS = ["xf0", "xf1", "xf2", "xf3"]
+LATCHES = ["ql", "sl0", "sl1", "poll"]     # q, SEL and polarity, held through amplification
 
-# stage: (bootstrap switch, MDAC instance tail, OTA units, load instance tail)
+# stage: (bootstrap switch, MDAC cell, MDAC instance tail, fragments, latches, OTA units, load instance tail)
 STAGES = {
-    1: ("bootstrap_s1", f"0 0 0 0 {AMPLIFY} mdac_s1", 4, CALIBRATED_LOAD),
-    2: ("bootstrap wsw=4u", f"0 0 0 0 {AMPLIFY} mdac_cal wc=6.40 sw=0.5", 2, CALIBRATED_LOAD),
-    4: ("bootstrap wsw=2u", f"{AMPLIFY} mdac", 1, f"{SAMPLE} stage"),
+    1: ("bootstrap_s1", "mdac_s1", f"0 0 0 0 {AMPLIFY} mdac_s1", FRAGMENTS, LATCHES, 4, CALIBRATED_LOAD),
+    2: ("bootstrap wsw=4u", "mdac_cal", f"0 0 0 0 {AMPLIFY} mdac_cal wc=6.40 sw=0.5", FRAGMENTS, LATCHES, 2,
+        CALIBRATED_LOAD),
+    4: ("bootstrap wsw=2u", "mdac", f"{AMPLIFY} mdac", [""], [], 1, f"{SAMPLE} stage"),
 }
 
 
-# In the start-up transient the feedback capacitors hold the summing nodes, as in the circuit.
-DC_LEVELS = """* DC LEVELS OF THE CHARGE-HELD NODES
-* 1 GH chokes, open above 100 Hz, close the loops at DC only. The summing nodes sit at vcmi less a
-* quarter of the output difference, as the feedback capacitors would hold them, so the OTA is not
-* left open-loop at DC. The cmfb node sits where the refresh capacitors bring it in steady state.
+def inner_net(netlist, cell, path):
+    """The flat name of net `path` (fragment.net) inside `cell`, as the netlist spells it.
+
+    An extraction joins the hierarchy with underscores (xf0_bp), a schematic keeps the instance (xf0.bp).
+    """
+    match = re.search(rf"^\.subckt\s+{cell}\s(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not match:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    words = {word.lower() for word in match.group(1).split()}
+    instance, _, net = path.rpartition(".")
+    if not instance:
+        if net.lower() in words:
+            return net
+    elif f"{instance}_{net}".lower() in words:
+        return f"{instance}_{net}"
+    elif instance.lower() in {line.split()[0].lower() for line in match.group(1).splitlines() if line.split()}:
+        return path
+    raise ValueError(f"no net {path} in {cell}")
+
+
+def dc_levels(netlist, stage, choke=CHOKE):
+    """Bench chokes that give every node the held phases leave to capacitors its level in operation."""
+    _, cell, _, fragments, latches, _, _ = STAGES[stage]
+    held = "\n".join(f"lhold{latch} xmdac.{inner_net(netlist, cell, latch)} 0 {choke:g}" for latch in latches)
+    plates = []
+    for fragment in fragments:
+        for side in "pn":
+            path = f"{fragment}.b{side}" if fragment else f"b{side}"
+            node = inner_net(netlist, cell, path)
+            plates.append(f"lplate{fragment}{side} xmdac.{node} vcm {choke:g}")
+    plates = "\n".join(plates)
+    return f"""* DC LEVELS
+* Each choke closes at DC only, so the loops see none of them at their crossings.
+* The summing nodes sit at vcmi less a quarter of the output difference, as the feedback capacitors
+* would hold them, so the OTA is not left open-loop at DC.
 bservop servop 0 v = v(vcmi) + 0.25*(v(outp)-v(outn))
 bservon servon 0 v = v(vcmi) - 0.25*(v(outp)-v(outn))
-lsump sump servop 1G
-lsumn sumn servon 1G
+lsump sump servop {choke:g}
+lsumn sumn servon {choke:g}
+
+* cmfb nodes where the refresh brings them in steady state
 bbalance balance 0 v = v(vbias) + 0.5*(v(outp)+v(outn)) - v(vcm)
-lbalance balance breakc 1G
+lbalance balance breakc {choke:g}
+bloadbalance loadbalance 0 v = v(xload.vbias) + 0.5*(v(loadp)+v(loadn)) - v(vcm)
+lloadbalance loadbalance xload.cmfb {choke:g}
+
+* sampling plates, shorted by the zero level, at the sampled common mode
+{plates}
+
+* latches in the state they sampled (q, SEL and polarity low), and the load's comparators at a down
+* decision. Left to the solver, the latches made gmin stepping fail at slow_cold.
+{held}
+lholdh loadh 0 {choke:g}
+lholdl loadl 0 {choke:g}
+
+* load's boosted gates VDD above their input
+bboostp boostp 0 v = v(outp) + v(vdd)
+bboostn boostn 0 v = v(outn) + v(vdd)
+lboostp boostp xload.xbootp.top {choke:g}
+lboostn boostn xload.xbootn.top {choke:g}
 """
 
-START_UP_CONTROL = """.control
-set filetype=ascii
-tran 1n {stop} {start}
-write final.raw
-.endc
-.end
-"""
 
 LOOP_CONTROL = """.control
 * differential loop, voltage then current injection
 alter @vforwardp[acmag] = 1
 alter @vforwardn[acmag] = 1
 alter @vforwardn[acphase] = 180
-ac dec 40 1e3 1e10
+ac dec 20 1e3 1e10
 let tv = -(v(breakp) - v(breakn)) / (v(gatep) - v(gaten))
 alter @vforwardp[acmag] = 0
 alter @vforwardn[acmag] = 0
 alter @iinjectp[acmag] = 1
 alter @iinjectn[acmag] = 1
 alter @iinjectn[acphase] = 180
-ac dec 40 1e3 1e10
+ac dec 20 1e3 1e10
 let ti = (i(vreturnp) - i(vreturnn)) / (i(vforwardp) - i(vforwardn))
 let tdm = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 alter @iinjectp[acmag] = 0
@@ -76,11 +109,11 @@ alter @iinjectn[acmag] = 0
 * Injecting both loops in one analysis moved the differential gain at 1 kHz by 8 dB on the extracted
 * cells, whose small asymmetry couples them, so each loop has its own pair of analyses.
 alter @vforwardc[acmag] = 1
-ac dec 40 1e3 1e10
+ac dec 20 1e3 1e10
 let tvc = -v(breakc) / v(cmfbin)
 alter @vforwardc[acmag] = 0
 alter @iinjectc[acmag] = 1
-ac dec 40 1e3 1e10
+ac dec 20 1e3 1e10
 let tic = i(vreturnc) / i(vforwardc)
 let tcm = (ac3.tvc * tic - 1) / (ac3.tvc + tic + 2)
 
@@ -113,18 +146,18 @@ end
 """
 
 
-def deck(corner, stage, start_up=False, nodeset=""):
-    """The stage's loop deck, or with start_up its transient from power-down that saves the final state."""
-    boot, mdac, units, load = STAGES[stage]
+def deck(corner, stage, choke=CHOKE):
+    """The stage's loop deck."""
+    boot, _, mdac, _, _, units, load = STAGES[stage]
     bias = " ".join(f"ib{index}" for index in range(1, 9))
-    start_up_control = START_UP_CONTROL.format(stop=START_UP, start=START_UP - 20e-9)
-    loop_control = LOOP_CONTROL
     parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in ("stage_cal", "stage"))
     return f"""arrpipe stage {stage} amplifier loops
 .include {corner.header}
 .include {corner.netlist}
 {parents}
-.option num_threads=1{" rshunt=1e12" if start_up else ""}
+* Every analysis repeats the operating point, and the first Newton attempt never converged here, so
+* the deck goes straight to gmin stepping.
+.option num_threads=1 noopiter
 
 * SUPPLY AND REFERENCES
 vsupply vdd_source 0 {corner.vdd}
@@ -139,7 +172,7 @@ rvcm vcm_source vcm 20
 * PHASES HELD
 * The stage amplifies with a zero decision (dh low, dl high), and its load samples.
 vhigh high 0 {corner.vdd}
-{bench.pwl_steps("pd", "pd", [5e-9], [corner.vdd, 0]) if start_up else "vpd pd 0 0"}
+vpd pd 0 0
 
 * STAGE AND ITS LOAD
 xbias pd {bias} vcmi vdd 0 bias
@@ -162,49 +195,8 @@ vreturnc breakc cmfbret dc 0 ac 0
 vforwardc breakc cmfbin dc 0 ac 0
 iinjectc 0 breakc dc 0 ac 0
 
-{"" if start_up else DC_LEVELS}
-{start_up_control if start_up else nodeset + loop_control}"""
-
-
-def final_state(raw):
-    """Node voltages at the last point of an ASCII raw file, as {node: volts}."""
-    lines = raw.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise ValueError("not an ASCII raw file") from None
-    variables = [line.split() for line in lines[start:start + count]]
-    if len(variables) != count or any(len(fields) < 3 for fields in variables):
-        raise ValueError("garbled variable list")
-    numbers = " ".join(lines[values_at:]).split()
-    if not numbers or len(numbers) % (count + 1):
-        raise ValueError("values do not fill whole points")
-    last = [float(number) for number in numbers[-count:]]
-    if not all(math.isfinite(value) for value in last):
-        raise ValueError("non-finite value at the last point")
-    state = {}
-    for (_, name, kind, *_), value in zip(variables, last):
-        if kind != "voltage" or "#" in name:
-            continue
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        state[node] = value
-    if not state:
-        raise ValueError("no node voltage in the raw file")
-    return state
-
-
-def nodeset(state, per_line=12):
-    """.nodeset lines for the bench's own nodes and the bias block's.
-
-    Nodes inside the stages are left out: the load stage's boost nodes, for one, have no DC path,
-    and seeding them made the stage-2 operating point fail.
-    """
-    items = [f"v({node})={value:.6g}" for node, value in sorted(state.items())
-             if "." not in node or node.startswith("xbias.")]
-    return "".join(".nodeset " + " ".join(items[index:index + per_line]) + "\n"
-                   for index in range(0, len(items), per_line))
+{dc_levels(corner.netlist.read_text(), stage, choke)}
+{LOOP_CONTROL}"""
 
 
 def margins(log):
@@ -218,35 +210,32 @@ def margins(log):
     return tuple(float(words[index]) for index in (1, 2, 4, 5, 7))
 
 
-def run_stage(corner, stage):
-    """The loop deck alone, and if it fails or times out, again from a start-up transient.
-
-    Returns the CPU seconds of the runs kept and how the operating point was found.
-    """
-    work = corner.folder / f"stage{stage}"
-    try:
-        return bench.run(deck(corner, stage), work, "loop", limit=FIRST_TRY), "direct"
-    except SystemExit as failure:
-        (work / "direct.txt").write_text(f"{failure}\n")
-    cpu = bench.run(deck(corner, stage, start_up=True), work, "start_up")
-    state = final_state((work / "final.raw").read_text(errors="replace"))
-    cpu += bench.run(deck(corner, stage, nodeset=nodeset(state)), work, "loop")
-    return cpu, "from start-up"
+def run_stage(corner, stage, choke=CHOKE):
+    """The stage's loop deck; returns its CPU seconds."""
+    return bench.run(deck(corner, stage, choke), corner.folder / f"stage{stage}", "loop", limit=LIMIT)
 
 
-def main():
+def main(arguments=sys.argv[1:]):
     corner = bench.Corner()
-    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
-        cpu = list(pool.map(lambda stage: run_stage(corner, stage), STAGES))
-    for stage, (seconds, how) in zip(STAGES, cpu):
+    choke = float(arguments[0]) if arguments else CHOKE
+    failures = []
+    for stage in STAGES:
+        try:
+            seconds = run_stage(corner, stage, choke)
+        except SystemExit as failure:
+            failures.append(f"stage {stage}: {failure}")
+            continue
         log = (corner.folder / f"stage{stage}" / "loop.log").read_text(errors="replace")
+        if "Transient op started" in log:
+            failures.append(f"stage {stage}: the operating point came from the transient fallback")
+            continue
         pm, cm_pm, dm_mhz, cm_mhz, gain = margins(log)
-        fallbacks = log.count("Transient op started")
         print(f"stage {stage}: differential crossing {dm_mhz:.1f} MHz, low-frequency loop gain {gain:.1f} dB, "
-              f"common-mode crossing {cm_mhz:.1f} MHz, {seconds:.0f} CPU-s, "
-              f"operating point {how}, {fallbacks} of them through the transient fallback")
+              f"common-mode crossing {cm_mhz:.1f} MHz, {seconds:.0f} CPU-s")
         print(f"pm_deg = {pm:.2f}")
         print(f"cm_pm_deg = {cm_pm:.2f}")
+    if failures:
+        raise SystemExit("\n".join(failures))
 
 
 if __name__ == "__main__":

@@ -290,33 +290,101 @@ Loop bench on the stage cells
 A second loop bench (``arrpipe/loop_bench.py``, ``make loop-cells``) breaks the loops of stages 1, 2
 and 4 on their own cells: the MDAC (mdac_s1, mdac_cal and mdac), the bootstrap switches, the OTA at
 four, two and one units, the CMFB and the bias block, with the next stage sampling as load and the
-phases held in amplification. It prints each margin under pm_deg and cm_pm_deg. It is not in CI yet,
-because its operating point is not reliable (below), so CI keeps the stage-1 bench with resistor
-switches and a bench mirror, which now runs on the extracted OTA and CMFB (81.0 and 74.4 degrees at
-typical, unit OTA 69.6 and 67.3 degrees).
+phases held in amplification. Each stage is its own deck, and the three run one after another. The
+bench prints each margin under pm_deg and cm_pm_deg, and stage 4 gives the unit OTA's margins.
 
-- **The three loops in one deck had no operating point.** Every homotopy failed and the transient
-  fallback stopped on "timestep too small", because the 1 GH chokes that set the summing nodes hold
-  their current through the fallback's ramp. Stage 1 and stage 4 alone converged, stage 2 with its
-  stage-3 load did not. The chokes had tied the summing nodes to vcmi, which leaves the OTA open-loop
-  at DC with about 60 dB of gain. The summing nodes now sit at vcmi less a quarter of the output
-  difference through the chokes, which closes the loop at DC only, and each stage is its own deck,
-  three side by side. KLU converged the stage-2 loop without that servo but not with it, so the
-  default solver stays. The stage-4 deck still reaches its operating point through the transient
-  fallback, which the bench prints.
-- **The operating point stayed unreliable.** In the first CI run with this bench the stage-1 and
-  stage-2 decks at slow_cold and slow_hot, and the stage-2 deck at typical, failed every homotopy and
-  the transient fallback ("timestep too small"), although the typical stage-2 deck had converged in
-  earlier runs; a comparator schematic with more fingers in the load was the only change. A retry
-  after a start-up transient from power-down, seeded with the bench's and the bias block's final
-  state, converged at slow_hot but not at typical, because with the phases held the CMFB node and the
-  load stage's boost nodes have no DC definition: the start-up transient ended with both outputs near
-  0.96 V. A held-phase AC bench needs every such node defined (the CMFB node at its refresh level, the
-  boosted gates at VDD above the input), which is the next step.
-- With the real cells the stage-1 margin fell from 81 to 72.5 degrees at typical (schematic), and
-  the unit OTA in stage 4 has 63.0 degrees. With the extracted OTA, CMFB and MDAC the three margins
-  are 71.4, 65.6 and 63.0 degrees and the common-mode margins 71.7, 65.9 and 63.6 degrees (typical, run
-  of the loop bench alone).
+With the phases held, several nodes are left to capacitors or to a latch. The bench gives each its
+level in operation through a 1 GH choke from a bench source. The chokes close at DC only, so the
+margins do not see them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - level at DC
+   * - summing nodes of the stage
+     - vcmi less or plus a quarter of the output difference
+   * - cmfb node of the stage and of the load
+     - vbias plus the output common mode less vcm, the refresh's steady state
+   * - sampling plates of each fragment (shorted by the zero level)
+     - vcm, the sampled common mode
+   * - boost nodes of the load's bootstrap switches
+     - input plus VDD
+   * - q, SEL and polarity latches of mdac_s1 and mdac_cal
+     - low, as sampled
+   * - decisions of the load's comparators (dh, dl)
+     - low
+
+Every analysis repeats the operating point, so the four AC analyses of a deck pay for it four times.
+The first Newton attempt never converged here, and the deck goes straight to gmin stepping
+(``noopiter``). With 20 points a decade instead of 40, this took the stage-1 deck at typical from 72
+to between 16 and 31 CPU-seconds, the spread coming from the machine's load. Holding the latches
+slowed one operating point of the stage-2 deck at fast_hot, which took 66 CPU-seconds against 13
+without them. A deck that is not done in 300 s is stopped, and an operating point from the transient
+fallback fails the bench.
+
+Margins from the extracted OTA, CMFB, mdac_s1 and bootstrap_s1, the other cells from their
+schematics (``signoff sim benches/loop_cells.toml loop_cells``, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage 1 pm / cm_pm (deg)
+     - stage 2 pm / cm_pm (deg)
+     - stage 4 pm / cm_pm (deg)
+     - CPU-s (stages 1, 2, 4)
+   * - typical
+     - 70.08 / 71.51
+     - 63.52 / 65.37
+     - 61.26 / 63.09
+     - 31, 20, 10
+   * - fast_cold
+     - 70.64 / 69.53
+     - 63.98 / 62.67
+     - 61.61 / 59.77
+     - 16, 16, 10
+   * - fast_hot
+     - 67.19 / 69.33
+     - 60.67 / 62.33
+     - 58.50 / 59.39
+     - 22, 66, 6
+   * - slow_hot
+     - 69.26 / 72.80
+     - 62.79 / 67.15
+     - 60.59 / 65.27
+     - 17, 12, 6
+   * - slow_cold
+     - no operating point
+     - not run
+     - not run
+     -
+
+With every choke at 10 GH the margins at typical were the same to 0.01 degree, and so was the
+low-frequency loop gain.
+
+- **The three loops in one deck had no operating point.** The chokes had tied the summing nodes to
+  vcmi, which left the OTA open-loop at DC with about 60 dB of gain. The summing nodes now follow the
+  output difference as above, and each stage is its own deck.
+- **The operating point was not defined with the phases held.** Besides the summing nodes and the
+  stage's cmfb node, which had chokes, the load's cmfb node, the load's boost nodes and the stage's
+  sampling plates had no DC path. We found them by comparing the operating point with and without a
+  1 Gohm shunt on every node (stage 1, typical): the load's outputs sat at 8 mV, its boosted gates
+  at 1.17 V instead of 1.74 V, and the plates at 0.63 V. Only nodes inside series stacks of off
+  devices moved besides these, and those have a path through the off channels. The chokes in the
+  table fix the levels, and the retry from a start-up transient with its ``.nodeset`` is removed.
+  The margins at typical moved from 71.4, 65.6 and 63.0 degrees to the figures above.
+- **At slow_cold the stage-1 deck still has no operating point (open).** Dynamic and true gmin
+  stepping fail, then source stepping, and the transient fallback gives a state that breaks the
+  chokes (summing nodes at 0.54 V). Taking parts out of the deck located two causes. The four
+  latches of the MDAC made gmin stepping fail on their own, and holding them converged the stage
+  with its cmfb node tied to vbias in 1.7 CPU-seconds. With the latches held, the refresh-level
+  servo on the cmfb node still makes gmin stepping fail, also at half its gain or limited by a
+  tanh. A DC sweep of the cmfb node shows why: with the summing nodes at vcmi, the output common
+  mode falls from 1.14 V to 7 mV while the cmfb node rises from 0.44 to 0.47 V, and the servo
+  closes that characteristic with unity gain. Source stepping with ``gshunt=1e-12`` found the
+  operating point of the bias block, OTA and CMFB alone (outputs at 0.542 V, cmfb node at
+  0.452 V) but not of the whole deck. A 1 Tohm shunt on every node did not help.
 
 Converter benches at every corner
 ---------------------------------

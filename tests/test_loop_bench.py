@@ -22,45 +22,42 @@ def test_missing_or_garbled_margins_fail(log):
         loop_bench.margins(log)
 
 
-RAW = """Title: arrpipe stage 1 amplifier loops
-Date: Sun Dec 20 16:34:00  2026
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(outp)\tvoltage
-\t2\txbias.pg\tvoltage
-\t3\tvsupply#branch\tcurrent
-Values:
- 0\t1.98e-06
-\t0.50
-\t0.70
-\t-1e-3
- 1\t2.00e-06
-\t0.54
-\t0.66
-\t-2e-3
+NETLIST = """.subckt mdac_s1 inp inn sump sumn vdd vss
+X0 xf1_bp xf1_upb vrefp vdd sg13_lv_pmos w=2u l=0.13u
+X1 xf1_bp xf1_z xf1_bn vss sg13_lv_nmos w=2u l=1u
+.ends mdac_s1
+.subckt mdac_cal inp inn sump sumn vdd vss
+xf0 inp inn sump sumn vdd vss mdac_fragment
+.ends mdac_cal
+.subckt mdac inp inn sump sumn vdd vss
+xzn bp za bn vss sg13_lv_nmos w=2u l=1u
+.ends mdac
 """
 
 
-def test_final_state_takes_the_last_point_and_only_voltages():
-    assert loop_bench.final_state(RAW) == {"outp": 0.54, "xbias.pg": 0.66}
+def test_inner_net_follows_extraction_or_schematic():
+    assert loop_bench.inner_net(NETLIST, "mdac_s1", "xf1.bp") == "xf1_bp"
+    assert loop_bench.inner_net(NETLIST, "mdac_cal", "xf0.bn") == "xf0.bn"
+    assert loop_bench.inner_net(NETLIST, "mdac", "bn") == "bn"
 
 
-def test_nodeset_names_bench_and_bias_nodes_only():
-    state = {"outp": 0.54, "xbias.pg": 0.66, "a": 1.0, "xload.xbootp.top": 2.4}
-    lines = loop_bench.nodeset(state, per_line=2)
-    assert lines == ".nodeset v(a)=1 v(outp)=0.54\n.nodeset v(xbias.pg)=0.66\n"
-
-
-@pytest.mark.parametrize("raw", [
-    "",
-    RAW.replace("No. Variables: 4", "No. Variables: 5"),
-    RAW.replace("\t0.66\n", "\tnan\n"),
-    RAW.replace("\t-2e-3\n", ""),
+@pytest.mark.parametrize("cell, path", [
+    ("mdac_s1", "xf2.bp"),
+    ("mdac_cal", "xf1.bp"),
+    ("mdac", "bq"),
+    ("stage", "bp"),
 ])
-def test_missing_or_garbled_raw_fails(raw):
+def test_missing_inner_net_fails(cell, path):
     with pytest.raises(ValueError):
-        loop_bench.final_state(raw)
+        loop_bench.inner_net(NETLIST, cell, path)
+
+
+def test_dc_levels_tie_every_plate_and_scale_the_chokes():
+    text = loop_bench.dc_levels(NETLIST, 4, choke=1e10)
+    assert "lplatep xmdac.bp vcm 1e+10" in text
+    assert "lplaten xmdac.bn vcm 1e+10" in text
+    assert "lboostp boostp xload.xbootp.top 1e+10" in text
+    assert "lholdh loadh 0 1e+10" in text
+    assert " 1e+09" not in text
+    with pytest.raises(ValueError):
+        loop_bench.dc_levels(NETLIST, 1)
