@@ -150,7 +150,9 @@ def deck(corner, stage, choke=CHOKE):
     """The stage's loop deck."""
     boot, _, mdac, _, _, units, load = STAGES[stage]
     bias = " ".join(f"ib{index}" for index in range(1, 9))
-    parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in ("stage_cal", "stage"))
+    # The top level is read, not instantiated: its decoupling lines call cap_cmim with m, without which
+    # ngspice drops an OTA's multiplier on its Miller capacitors (see the design notes).
+    parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in bench.PARENTS)
     return f"""arrpipe stage {stage} amplifier loops
 .include {corner.header}
 .include {corner.netlist}
