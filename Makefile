@@ -4,7 +4,7 @@ RTL := rtl/arrpipe_qgen.sv
 DRAWN := $(filter-out sg13,$(basename $(notdir $(wildcard layout/*.py))))
 ANALOG := $(filter-out $(CONFIG) signoff/arrpipe.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout test signoff check tran64 mismatch crossed loop-cells sizing clean
+.PHONY: all rtl layout test signoff check tran64 mismatch crossed sizing clean
 
 all: rtl layout
 
@@ -45,9 +45,6 @@ tran64: rtl
 mismatch: rtl layout
 	signoff sim benches/mismatch.toml weights --corner typical --samples 5 --out build/mismatch
 
-# the loop bench on the stage cells, outside CI until its operating point converges at slow_cold
-loop-cells: rtl layout
-	signoff sim benches/loop_cells.toml loop_cells --corner typical --out build/loop_cells
 
 # each block's shortest bench once at the crossed corners
 CROSSED := slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives

@@ -388,9 +388,11 @@ configuration (extracted layout) unless stated otherwise.
   added line is read, and with m=1 otherwise.
 - The converter decks read ``circuits/arrpipe.spice``, whose decoupling capacitors carry ``m``, and
   the loop, OTA gain and settling benches have capacitor lines with ``m`` of their own, so only the
-  stage-cell loop bench depended on the comparator schematic. Its deck must read such a line itself,
-  for example by including the converter's top level as the converter decks do. The converter
-  configuration still simulates both comparators from their schematics.
+  stage-cell loop bench depended on the comparator schematic. Its deck now reads the converter's top
+  level as the converter decks do, and the converter configuration simulates both comparators from
+  their extraction. The thresholds bench at typical gave 9.4 to 14.4 mV with the extracted
+  comparator against 5.4 to 13.4 mV from the schematic (runs of the bench alone, three and four
+  mismatch samples).
 - **Stage-1 bootstrap switch.** Four 2 um fingers in a thin-oxide row, the thick-oxide devices under
   one ThickGateOx shape, and the 11.3 um boost capacitor above. The first layout doubled the tracking
   residue at slow_cold (0.057 to 0.106 mV rms), because the boosted gate had 1.9 fF to a vdd trunk
