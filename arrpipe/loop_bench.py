@@ -1,5 +1,6 @@
 """loop bench: differential and common-mode loop margins of stages 1, 2 and 4 on their own cells."""
 
+import math
 import re
 import sys
 
@@ -7,6 +8,9 @@ from . import bench
 
 CHOKE = 1e9                 # H; the chokes below are open above 100 Hz
 LIMIT = 300                 # s for one stage deck; a failing operating point can run for 15 minutes
+START = 85                  # C, the hot corners', where gmin stepping finds every stage's operating point
+STEP = 5                    # C between points of the temperature sweep
+LEVELS = "levels.txt"
 
 # The stage under test amplifies: ps psb pse pseb pa pab = 0 high 0 high high 0. Its load samples.
 AMPLIFY = "0 high 0 high high 0 vdd 0"
@@ -146,20 +150,61 @@ end
 """
 
 
-def deck(corner, stage, choke=CHOKE):
-    """The stage's loop deck."""
+def temperature(header):
+    """The corner's temperature in C, from the `.temp` line of its model header."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", header, re.I | re.M)
+    if len(found) != 1:
+        raise ValueError(f"expected one .temp line in the header, found {len(found)}")
+    return float(found[0])
+
+
+def levels_control(stop):
+    """Operating point at START or just above, then followed in whole steps down to the corner's temperature."""
+    start = stop + STEP * max(0, math.ceil((START - stop) / STEP))
+    return f""".control
+dc temp {start:g} {stop:g} {-STEP:g}
+set wr_vecnames
+set wr_singlescale
+wrdata {LEVELS} all
+.endc
+.end
+"""
+
+
+def nodesets(table, stop):
+    """`.nodeset` lines for every node at the last point of the temperature sweep's table."""
+    rows = [line.split() for line in table.splitlines() if line.strip()]
+    if len(rows) < 2 or rows[0][0] != "temp-sweep":
+        raise ValueError("no temperature sweep in the table")
+    names, last = rows[0], rows[-1]
+    if len(last) != len(names):
+        raise ValueError(f"garbled last row: {len(last)} values for {len(names)} names")
+    if abs(float(last[0]) - stop) > 1e-6:
+        raise ValueError(f"the sweep ended at {last[0]} C, not at {stop:g} C")
+    lines = [f".nodeset v({name})={float(value):.9g}" for name, value in zip(names[1:], last[1:])
+             if "#" not in name]
+    if not lines:
+        raise ValueError("no node in the table")
+    return "\n".join(lines)
+
+
+def deck(corner, stage, choke=CHOKE, levels=None):
+    """The stage's deck: its temperature sweep, or with the sweep's `levels` its loop analyses."""
     boot, _, mdac, _, _, units, load = STAGES[stage]
     bias = " ".join(f"ib{index}" for index in range(1, 9))
     # The top level is read, not instantiated: its decoupling lines call cap_cmim with m, without which
     # ngspice drops an OTA's multiplier on its Miller capacitors (see the design notes).
     parents = "\n".join(f".include {bench.ROOT / 'circuits' / (name + '.spice')}" for name in bench.PARENTS)
+    if levels is None:
+        stop = temperature(corner.header.read_text())
+        options, control = "noopiter", levels_control(stop)     # from scratch, Newton alone never converged
+    else:
+        options, control = "", f"{levels}\n{LOOP_CONTROL}"
     return f"""arrpipe stage {stage} amplifier loops
 .include {corner.header}
 .include {corner.netlist}
 {parents}
-* Every analysis repeats the operating point, and the first Newton attempt never converged here, so
-* the deck goes straight to gmin stepping.
-.option num_threads=1 noopiter
+.option num_threads=1 {options}
 
 * SUPPLY AND REFERENCES
 vsupply vdd_source 0 {corner.vdd}
@@ -198,7 +243,7 @@ vforwardc breakc cmfbin dc 0 ac 0
 iinjectc 0 breakc dc 0 ac 0
 
 {dc_levels(corner.netlist.read_text(), stage, choke)}
-{LOOP_CONTROL}"""
+{control}"""
 
 
 def margins(log):
@@ -213,8 +258,17 @@ def margins(log):
 
 
 def run_stage(corner, stage, choke=CHOKE):
-    """The stage's loop deck; returns its CPU seconds."""
-    return bench.run(deck(corner, stage, choke), corner.folder / f"stage{stage}", "loop", limit=LIMIT)
+    """The stage's temperature sweep, then its loop deck from the sweep's levels; returns the CPU seconds.
+
+    At slow_cold gmin and source stepping found no operating point, while the same stage at START
+    converges and stays on a smooth branch down to -20 C. Every analysis repeats the operating point,
+    and from these nodesets each one takes a few Newton iterations.
+    """
+    folder = corner.folder / f"stage{stage}"
+    seconds = bench.run(deck(corner, stage, choke), folder, "levels", limit=LIMIT)
+    stop = temperature(corner.header.read_text())
+    levels = nodesets((folder / LEVELS).read_text(), stop)
+    return seconds + bench.run(deck(corner, stage, choke, levels), folder, "loop", limit=LIMIT)
 
 
 def main(arguments=sys.argv[1:]):
@@ -227,8 +281,10 @@ def main(arguments=sys.argv[1:]):
         except SystemExit as failure:
             failures.append(f"stage {stage}: {failure}")
             continue
-        log = (corner.folder / f"stage{stage}" / "loop.log").read_text(errors="replace")
-        if "Transient op started" in log:
+        folder = corner.folder / f"stage{stage}"
+        log = (folder / "loop.log").read_text(errors="replace")
+        if any("Transient op started" in (folder / name).read_text(errors="replace")
+               for name in ("levels.log", "loop.log")):
             failures.append(f"stage {stage}: the operating point came from the transient fallback")
             continue
         pm, cm_pm, dm_mhz, cm_mhz, gain = margins(log)

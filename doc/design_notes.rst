@@ -434,13 +434,14 @@ margins do not see them.
    * - decisions of the load's comparators (dh, dl)
      - low
 
-Every analysis repeats the operating point, so the four AC analyses of a deck pay for it four times.
-The first Newton attempt never converged here, and the deck goes straight to gmin stepping
-(``noopiter``). With 20 points a decade instead of 40, this took the stage-1 deck at typical from 72
-to between 16 and 31 CPU-seconds, the spread coming from the machine's load. Holding the latches
-slowed one operating point of the stage-2 deck at fast_hot, which took 66 CPU-seconds against 13
-without them. A deck that is not done in 300 s is stopped, and an operating point from the transient
-fallback fails the bench.
+Each stage runs two decks. The first finds the operating point at 85 C, or at the first whole 5 C
+step above it, where gmin stepping converges at every corner, and follows it down to the corner's
+temperature with a DC sweep of temperature in 5 C steps. Its first Newton attempt never converged,
+so it goes straight to gmin stepping (``noopiter``). The second deck holds the AC analyses, with a
+``.nodeset`` on every node from the sweep's last point. Every analysis repeats the operating point,
+and from these nodesets each one converges by Newton iterations alone. The AC analyses run at 20
+points a decade. A deck that is not done in 300 s is stopped, and an operating point from the
+transient fallback in either deck fails the bench.
 
 Margins from the extracted OTA, CMFB, mdac_s1 and bootstrap_s1, the other cells from their
 schematics (``signoff sim benches/loop_cells.toml loop_cells``, one corner a run):
@@ -454,33 +455,37 @@ schematics (``signoff sim benches/loop_cells.toml loop_cells``, one corner a run
      - stage 4 pm / cm_pm (deg)
      - CPU-s (stages 1, 2, 4)
    * - typical
-     - 70.08 / 71.51
-     - 63.52 / 65.37
-     - 61.26 / 63.09
-     - 31, 20, 10
+     - 69.85 / 70.96
+     - 63.18 / 64.68
+     - 60.67 / 62.12
+     - 33, 11, 6
    * - fast_cold
-     - 70.64 / 69.53
-     - 63.98 / 62.67
-     - 61.61 / 59.77
-     - 16, 16, 10
+     - 70.38 / 68.92
+     - 63.61 / 61.90
+     - 60.97 / 58.70
+     - 34, 15, 7
    * - fast_hot
-     - 67.19 / 69.33
-     - 60.67 / 62.33
-     - 58.50 / 59.39
-     - 22, 66, 6
+     - 66.94 / 68.75
+     - 60.32 / 61.59
+     - 57.90 / 58.37
+     - 28, 11, 7
    * - slow_hot
-     - 69.26 / 72.80
-     - 62.79 / 67.15
-     - 60.59 / 65.27
-     - 17, 12, 6
+     - 69.05 / 72.31
+     - 62.48 / 66.53
+     - 60.05 / 64.40
+     - 33, 12, 7
    * - slow_cold
-     - no operating point
-     - not run
-     - not run
-     -
+     - 71.59 / 72.76
+     - 65.38 / 67.42
+     - 62.62 / 65.46
+     - 36, 15, 7
 
-With every choke at 10 GH the margins at typical were the same to 0.01 degree, and so was the
-low-frequency loop gain.
+The bench reads the converter's top level and simulates the comparators from their extraction. At
+slow_hot, the bench with gmin stepping in every analysis, as before the temperature sweep, gave the
+same margins to 0.01 degree. The figures above are 0.2 to 1.1 degree below those of the earlier
+table, which was run with the comparator schematics and without the top level. With every choke at
+10 GH the margins at typical and at slow_cold
+were the same to 0.01 degree, and so was the low-frequency loop gain.
 
 - **The three loops in one deck had no operating point.** The chokes had tied the summing nodes to
   vcmi, which left the OTA open-loop at DC with about 60 dB of gain. The summing nodes now follow the
@@ -493,17 +498,28 @@ low-frequency loop gain.
   devices moved besides these, and those have a path through the off channels. The chokes in the
   table fix the levels, and the retry from a start-up transient with its ``.nodeset`` is removed.
   The margins at typical moved from 71.4, 65.6 and 63.0 degrees to the figures above.
-- **At slow_cold the stage-1 deck still has no operating point (open).** Dynamic and true gmin
-  stepping fail, then source stepping, and the transient fallback gives a state that breaks the
-  chokes (summing nodes at 0.54 V). Taking parts out of the deck located two causes. The four
-  latches of the MDAC made gmin stepping fail on their own, and holding them converged the stage
-  with its cmfb node tied to vbias in 1.7 CPU-seconds. With the latches held, the refresh-level
-  servo on the cmfb node still makes gmin stepping fail, also at half its gain or limited by a
-  tanh. A DC sweep of the cmfb node shows why: with the summing nodes at vcmi, the output common
-  mode falls from 1.14 V to 7 mV while the cmfb node rises from 0.44 to 0.47 V, and the servo
-  closes that characteristic with unity gain. Source stepping with ``gshunt=1e-12`` found the
-  operating point of the bias block, OTA and CMFB alone (outputs at 0.542 V, cmfb node at
-  0.452 V) but not of the whole deck. A 1 Tohm shunt on every node did not help.
+- **At slow_cold gmin and source stepping found no operating point.** Dynamic and true gmin
+  stepping failed in the stage-1 deck, then source stepping, and the transient fallback gave a state
+  that breaks the chokes (summing nodes at 0.54 V). Taking parts out of the deck located two causes.
+  The four latches of the MDAC made gmin stepping fail on their own, and holding them converged the
+  stage with its cmfb node tied to vbias in 1.7 CPU-seconds. With the latches held, the
+  refresh-level servo on the cmfb node still made gmin stepping fail, also at half its gain or
+  limited by a tanh. A DC sweep of the cmfb node shows why: with the summing nodes at vcmi, the
+  output common mode falls from 1.14 V to 7 mV while the cmfb node rises from 0.44 to 0.47 V, and
+  the servo closes that characteristic with unity gain. A 1 Tohm shunt on every node, KLU,
+  reltol=1e-3 and larger iteration limits did not help. Source stepping with ``gshunt=1e-12`` found
+  the operating point of the bias block, OTA and CMFB alone (outputs at 0.542 V, cmfb node at
+  0.452 V) but not of the whole deck. With the deck as it now stands (converter top level read,
+  comparators from their extraction), the stage-1 deck also failed with its cmfb node servoed to
+  vbias alone, and was stopped after 300 s.
+
+  The operating point itself is well behaved. A DC sweep of temperature on the slow_cold models,
+  from gmin stepping at 125 C down to -20 C in 5 C steps, stays on one smooth branch. The outputs go
+  from 0.550 to 0.542 V, the cmfb node from 0.419 to 0.452 V and vbias from 0.439 to 0.480 V, and
+  the bias core runs at every point (stage 1, 19 CPU-seconds for the sweep). Only the homotopies at
+  -20 C lose it, and we did not find which part they lose. The bench now takes every stage's
+  operating point from such a sweep, as described above. With the sweep started at 125 C instead of
+  85 C, the stage-1 margins at slow_cold were the same to 0.01 degree.
 
 Converter benches at every corner
 ---------------------------------

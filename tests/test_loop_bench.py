@@ -61,3 +61,45 @@ def test_dc_levels_tie_every_plate_and_scale_the_chokes():
     assert " 1e+09" not in text
     with pytest.raises(ValueError):
         loop_bench.dc_levels(NETLIST, 1)
+
+
+def test_temperature_from_header():
+    header = ".lib models.lib mos_ss\n.option seed=1 reltol=1e-4\n.temp -20\n"
+    assert loop_bench.temperature(header) == -20
+    assert loop_bench.temperature(".TEMP 85\n") == 85
+
+
+@pytest.mark.parametrize("header", ["", ".lib models.lib mos_tt\n", ".temp 27\n.temp 85\n", ".temp cold\n"])
+def test_missing_or_garbled_temperature_fails(header):
+    with pytest.raises(ValueError):
+        loop_bench.temperature(header)
+
+
+def test_levels_control_sweeps_toward_the_corner():
+    assert "dc temp 85 -20 -5" in loop_bench.levels_control(-20)
+    assert "dc temp 87 27 -5" in loop_bench.levels_control(27)
+    assert "dc temp 125 125 -5" in loop_bench.levels_control(125)
+    assert "wrdata levels.txt all" in loop_bench.levels_control(27)
+
+
+TABLE = """ temp-sweep  outp  lsump#branch  xbias.pg
+ 8.500000e+01  5.49e-01  1.0e-12  6.02e-01
+ -2.000000e+01  5.42e-01  2.0e-12  5.59e-01
+"""
+
+
+def test_nodesets_take_the_last_point_and_skip_branches():
+    lines = loop_bench.nodesets(TABLE, -20).splitlines()
+    assert lines == [".nodeset v(outp)=0.542", ".nodeset v(xbias.pg)=0.559"]
+
+
+@pytest.mark.parametrize("table, stop", [
+    ("", -20),
+    (TABLE, 27),
+    (TABLE.replace("temp-sweep", "frequency"), -20),
+    (TABLE.replace("5.59e-01", ""), -20),
+    (" temp-sweep  lsump#branch\n -2.0e+01  1e-12\n", -20),
+])
+def test_missing_or_garbled_levels_fail(table, stop):
+    with pytest.raises(ValueError):
+        loop_bench.nodesets(table, stop)
