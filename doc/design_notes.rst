@@ -484,8 +484,8 @@ The bench reads the converter's top level and simulates the comparators from the
 slow_hot, the bench with gmin stepping in every analysis, as before the temperature sweep, gave the
 same margins to 0.01 degree. The figures above are 0.2 to 1.1 degree below those of the earlier
 table, which was run with the comparator schematics and without the top level. With every choke at
-10 GH the margins at typical and at slow_cold
-were the same to 0.01 degree, and so was the low-frequency loop gain.
+10 GH the margins were the same to 0.01 degree, and so was the low-frequency loop gain, at typical
+in the earlier run and at slow_cold with the temperature sweep.
 
 - **The three loops in one deck had no operating point.** The chokes had tied the summing nodes to
   vcmi, which left the OTA open-loop at DC with about 60 dB of gain. The summing nodes now follow the
