@@ -39,13 +39,15 @@ class Corner:
                 raise SystemExit(f"{path} is missing")
 
 
-def includes(corner):
+def includes(corner, klu=True):
     """Models, cells and parents. Converter runs take looser tolerances (see the design notes).
 
     A 1 Tohm shunt from every node to ground gives the capacitor-only nodes a DC path: without it the
-    whole converter has no operating point at slow_cold (as the settle deck).
+    whole converter has no operating point at slow_cold (as the settle deck). The stage decks use the
+    default solver, because with KLU and the shunt the stage-2 deck stopped on a singular matrix.
     """
-    lines = [f".include {corner.header}", ".option reltol=1e-3 klu rshunt=1e12", f".include {corner.netlist}"]
+    solver = " klu" if klu else ""
+    lines = [f".include {corner.header}", f".option reltol=1e-3{solver} rshunt=1e12", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'circuits' / (name + '.spice')}" for name in PARENTS]
     return "\n".join(lines)
 

@@ -56,7 +56,7 @@ def deck(corner, stage):
     stop = rises[len(cycles)] + 5e-9
     text = f"""arrpipe stage {stage} weights
 .option num_threads=1
-{bench.includes(corner)}
+{bench.includes(corner, klu=False)}
 {bench.supplies(vdd)}
 * INPUT
 {"".join(inputs)}

@@ -158,6 +158,16 @@ Converter runs
   charge of the 1 ms run moved from 14.58 to 11.82 pC, which is now equal to the 2 us run's.
   CPU seconds moved by up to a quarter with the machine's load, so the iteration counts are the
   figures to compare.
+- **With KLU and the 1 Tohm shunt the stage-2 deck stopped at typical.** After the comparators
+  were taken from their extraction and the OTA gained its power-down pull-up (below), the stage-2
+  deck warned of a singular matrix at node xphases.hold from its first time step and stopped with
+  "timestep too small" at 72 ns. The same deck ran through with the schematic comparators, with the
+  OTA before the pull-up, without the shunt, or without KLU, so the failure is numerical. Without
+  the shunt the stage decks have no operating point at slow_cold (CI run on commit 056010b), so
+  they now keep the shunt and use the default solver: the stage-2 deck at typical and the three
+  stage decks at slow_cold then ran through, and the stage-2 gain agreed with the run without the
+  shunt to 1e-5. The same deck on the trapezoidal rule gave a gain of 1.9826 against 1.9941, and the
+  stage-1 deck on it stopped with "timestep too small" at 5.7 ns, so the stage decks stay on gear.
 - **Every converter bench repeated the same stage runs.** tran64, convert and wake each ran the
   three stage decks at their corner, eleven sets of about 550 CPU-seconds in a CI run. The decks are
   identical apart from the paths of the models and cells, so a bench now keys each stage deck by
@@ -408,7 +418,7 @@ configuration (extracted layout) unless stated otherwise.
 Loop bench on the stage cells
 -----------------------------
 
-A second loop bench (``arrpipe/loop_bench.py``, ``make loop-cells``) breaks the loops of stages 1, 2
+The loop bench of the converter configuration (``arrpipe/loop_bench.py``) breaks the loops of stages 1, 2
 and 4 on their own cells: the MDAC (mdac_s1, mdac_cal and mdac), the bootstrap switches, the OTA at
 four, two and one units, the CMFB and the bias block, with the next stage sampling as load and the
 phases held in amplification. Each stage is its own deck, and the three run one after another. The
@@ -446,7 +456,8 @@ points a decade. A deck that is not done in 300 s is stopped, and an operating p
 transient fallback in either deck fails the bench.
 
 Margins from the extracted OTA, CMFB, mdac_s1 and bootstrap_s1, the other cells from their
-schematics (``signoff sim benches/loop_cells.toml loop_cells``, one corner a run):
+schematics (``signoff sim`` of the bench, then named loop_cells in a configuration of its own, one
+corner a run):
 
 .. list-table::
    :header-rows: 1

@@ -162,8 +162,8 @@ Review of the first circuit and of the changed plan
    * - 18
      - The loop bench uses resistors for the MDAC switches and a bench current mirror.
      - minor
-     - A loop bench on mdac_s1, the OTA unit at four, the CMFB, the bootstrap switches and the bias block, with stage 2 sampling as load, runs outside CI (design notes, Loop bench on the stage cells). Its operating point is not yet reliable, so CI keeps the resistor-switch bench on the extracted OTA and CMFB.
-     - ``make loop-cells``; listed in ``signoff/pending`` (loop_cells).
+     - The loop bench is built on mdac_s1, the OTA unit at four, the CMFB, the bootstrap switches and the bias block, with stage 2 sampling as load and the phases held in amplification (design notes, Loop bench on the stage cells). The resistor-switch deck is gone.
+     - loop.pm_deg and loop.cm_pm_deg at every corner, on the extracted stage-1 cells.
    * - 19
      - The settle and thresholds operating points failed at slow corners or came from the transient fallback.
      - minor
@@ -183,7 +183,7 @@ Review of the first circuit and of the changed plan
      - The margins of stages 2 and 4 are never judged on the drawn OTA unit.
      - serious
      - The stage-cell loop bench breaks the loops of stages 2 and 4 on their own cells as well, and prints every margin under pm_deg and cm_pm_deg.
-     - ``make loop-cells``, outside CI until its operating point converges at every corner; listed in ``signoff/pending`` (loop_cells).
+     - loop.pm_deg and loop.cm_pm_deg of stages 1, 2 and 4 at every corner.
    * - 23
      - A 1/32 step from ideal weights needs about 66 calibration cycles, more than the model runs.
      - serious
