@@ -24,14 +24,15 @@ build/gds/%.gds: layout/%.py layout/sg13.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# The converter benches run up to four ngspice jobs each, so signoff keeps three cores fewer. The
-# drawn cells' own configurations run beside it, on the cores that its first benches leave idle.
+# signoff takes half again as many workers as there are cores, so that every converter bench starts
+# as soon as the deck benches ahead of it are done and the long runs share the cores rather than
+# queue behind each other. The drawn cells' own configurations run beside it.
 signoff: rtl layout
 	mkdir -p build
 	( status=0; for config in $(ANALOG); do signoff run $$config || status=1; done; exit $$status ) \
 	    > build/analog_signoff.log 2>&1 & \
 	analog=$$!; \
-	signoff run $(CONFIG) -j $$(( $$(nproc) > 4 ? $$(nproc) - 3 : 1 )); converter=$$?; \
+	signoff run $(CONFIG) -j $$(( $$(nproc) * 3 / 2 )); converter=$$?; \
 	wait $$analog; cells=$$?; \
 	cat build/analog_signoff.log; \
 	test $$converter -eq 0 && test $$cells -eq 0

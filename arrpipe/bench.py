@@ -67,6 +67,17 @@ rvcm vcm_source vcm 20
 """
 
 
+def decoupling():
+    """The macro's own decoupling, for decks that hold a stage without the top level."""
+    return """
+* DECOUPLING
+xdrp vrefp 0 cap_cmim w=60u l=60u m=4
+xdrn vrefn 0 cap_cmim w=60u l=60u m=4
+xdcm vcm 0 cap_cmim w=60u l=60u m=2
+xdvd vdd 0 cap_cmim w=60u l=60u m=8
+"""
+
+
 def clock_edges(start, periods, seed, jitter=2e-12, period=levels.PERIOD):
     """Rising and falling CLK edges with Gaussian jitter (seeded), in time order."""
     generator = np.random.default_rng(seed)

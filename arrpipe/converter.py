@@ -13,6 +13,18 @@ FLASH_PINS = ["f1", "f2", "f3"]
 XTRTOL = 7                  # trtol with the XSPICE logic in the circuit
 SUPPLY_SOURCES = ["vsupply", "vvrefp", "vvrefn", "vvcm"]
 LOGIC_SOURCE = "vlogic"      # the pin buffers that stand in for the logic's drivers
+COMPARATORS = ([f"xadc.xs{stage}.x{side}" for stage in range(1, levels.STAGES + 1) for side in ("high", "low")]
+               + [f"xadc.xflash.xf{index}" for index in (1, 2, 3)])
+
+
+def resolved_latches(vdd):
+    """.ic lines that start every comparator latch resolved.
+
+    The comparators evaluate while PD is high, so the PD-high operating point balances every latch.
+    All of them then resolved in the first nanoseconds of a fast_hot run, which stopped on "timestep
+    too small"; a latch in the circuit would have resolved long before.
+    """
+    return "\n".join(f".ic v({path}.o1)={vdd:g} v({path}.o2)=0" for path in COMPARATORS) + "\n"
 
 
 @dataclass
@@ -77,7 +89,7 @@ rrst rst_n_source rst_n 100
 {logic(corner.vdd)}
 * CONVERTER
 xadc {pins} arrpipe
-
+{resolved_latches(corner.vdd)}
 * ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device, which more than
 * doubles the time points at the phase edges, so xtrtol sets SPICE's default of 7. A trtol of 30
 * stopped converter and stage runs with "timestep too small" and missed the settle tolerances.

@@ -57,7 +57,7 @@ def deck(corner, stage):
     text = f"""arrpipe stage {stage} weights
 .option num_threads=1
 {bench.includes(corner, klu=False)}
-{bench.supplies(vdd)}
+{bench.supplies(vdd)}{bench.decoupling()}
 * INPUT
 {"".join(inputs)}
 * CLOCK AND DITHER PINS

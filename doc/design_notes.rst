@@ -158,6 +158,17 @@ Converter runs
   charge of the 1 ms run moved from 14.58 to 11.82 pC, which is now equal to the 2 us run's.
   CPU seconds moved by up to a quarter with the machine's load, so the iteration counts are the
   figures to compare.
+- **CI run on commit 52f789e: two converter-bench runs stopped on "timestep too small".** The
+  stage-3 deck at fast_cold stopped at 5.6 ns, as PD was released, with the trouble at vdd; the
+  stage decks fed vdd and the references through their source resistances alone, while in the
+  macro they carry 43 pF and 22 pF of decoupling. The stage decks now hold the macro's decoupling
+  (``bench.decoupling``, checked against ``circuits/arrpipe.spice`` by a test), and that deck and the
+  stage decks at typical and slow_cold then ran through. The convert deck at fast_hot stopped at
+  2.7 ns with PD still high. Its operating point had warned of a singular matrix at the latch of a
+  stage-1 comparator: the comparators evaluate while PD is high, so that operating point balances
+  all 19 latches, and they all resolve together in the first nanoseconds. With ``.ic`` lines that
+  start every latch resolved, the same deck ran past that point. A comparator held in reset during
+  power-down would remove the balanced state in the circuit itself; it is not built.
 - **With KLU and the 1 Tohm shunt the stage-2 deck stopped at typical.** After the comparators
   were taken from their extraction and the OTA gained its power-down pull-up (below), the stage-2
   deck warned of a singular matrix at node xphases.hold from its first time step and stopped with

@@ -61,3 +61,4 @@ def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
         with pytest.raises(SystemExit):
             bench.run_shared(deck, tmp_path / bench_name / "stage1", "stage", tmp_path / "store")
     assert not any(path.is_dir() for path in (tmp_path / "store").iterdir())
+

@@ -28,9 +28,8 @@ The stage-1 core is drawn by short gdstk scripts under `layout/` that place the 
 standard cells: the OTA unit, the CMFB, the stage-1 MDAC with its common-centroid capacitor array, the
 stage-1 bootstrap switch, and the comparators (one cell for every stage, one for the flash at Vr/2).
 Each cell has its own sign-off configuration under `signoff/` (DRC, LVS, capacitance extraction and
-one row of its own). The converter configuration simulates the extraction of the OTA, CMFB, MDAC and
-bootstrap switch wherever they are instantiated; the comparators are still simulated from their
-schematics (see `signoff/pending`).
+one row of its own). The converter configuration simulates the extraction of every drawn cell wherever
+it is instantiated.
 
 | OTA unit | CMFB | stage-1 MDAC |
 |---|---|---|
