@@ -549,7 +549,8 @@ Converter benches at every corner
 ---------------------------------
 
 tran64, convert and wake are command benches of ``signoff/arrpipe.toml``. Each runs its converter
-decks and the three stage runs that give its weights at most four at a time, longest first.
+decks and the three stage runs that give its weights at most four at a time, longest first, and
+takes a stage run that another bench at the same corner has made instead of repeating it.
 
 - **convert missed 2 LSB by a fixed sampling delay.** Its first run at typical gave 6.0 LSB against
   a sine fitted in gain and offset at the p1e crossings, but 0.61 LSB against a three-parameter fit
@@ -593,6 +594,41 @@ decks and the three stage runs that give its weights at most four at a time, lon
   1.5 mA. In the wake runs they enter power-down from a resolved decision, and a resolved StrongARM
   has no static path, so the power-down current above holds no current of theirs. They are not held
   in reset, which leaves the metastable operating point to the benches that start with PD high.
+
+- **CI run on commit 96499f3.** Green, with SIGNOFF OPEN for the converter and SIGNOFF PASS for every
+  drawn cell, in 4140 s for ``make check`` (69 minutes with the installs, 31600 CPU-seconds on 8
+  cores). The deck benches and the drawn cells' configurations took the first 19 minutes; the eleven
+  converter-bench runs then ran side by side, 19 ngspice runs at once at the peak.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench, corner
+       - converter runs (CPU-s)
+       - stage runs (CPU-s)
+     * - wake, five corners
+       - 965 to 1013 (1 ms run), 1020 to 1084 (2 us run)
+       - 533 to 588
+     * - convert, five corners
+       - 876 to 920
+       - 203 to 232 (the rest taken from wake)
+     * - tran64, typical
+       - 3254 for four segments (5.0 CPU-minutes a simulated microsecond)
+       - 0 (taken from wake)
+
+  tran64 gave 59.43 dB SNDR and 65.5 dB SFDR, against 60.95 and 69.0 dB in the CI run on commit
+  056010b. Between the two the converter decks moved to the trapezoidal rule and the comparators
+  and the OTA's power-down pull-up came in from their extraction; the runs do not separate which
+  change cost the 1.5 dB. convert gave 0.35 to 0.66 LSB and wake 0 to 0.25 LSB over the five
+  corners.
+- **The entry charge of the 1 ms run is not reliable on the trapezoidal rule.** It came out between
+  -29.5 and 137.3 pC over the five corners, against 7.9 to 11.2 pC for the 2 us run and 14.6 pC for
+  the 1 ms run on gear (CI run on 056010b, typical). The bench takes it over the whole 0.9 ms
+  between entry and the averaging window, where 0.1 uA of error in the mean current is 90 pC, and
+  on the trapezoidal rule the supply current rings from point to point through the quiet interval
+  (-0.40 and +0.10 uA on alternate 1 us points at typical, saved waveform of that run). The
+  power-down current over the last 100 us (0.05 to 8.5 uA) agrees with the gear run, less the OTA
+  pull-up's share. The entry charge is printed only, and is not used by any row.
 
 Mismatch of the fragment weights
 --------------------------------

@@ -42,36 +42,36 @@ it is instantiated.
 ## Results
 
 The figures below were printed by the whole `signoff run signoff/arrpipe.toml` of CI (`make check`
-in a clean clone, commit 056010b), which runs each bench at every corner of its row. "Extracted"
-means that the OTA, CMFB, stage-1 MDAC and stage-1 bootstrap switch were simulated from their
-capacitance-only extraction, with every other block (the comparators among them) from its schematic.
+in a clean clone, commit 96499f3), which runs each bench at every corner of its row. "Extracted"
+means that the drawn cells (OTA, CMFB, stage-1 MDAC, stage-1 bootstrap switch and both comparators)
+were simulated from their capacitance-only extraction, with every other block from its schematic.
 The model, the calibration logic and its flow are not built yet, and every row that is not met or not
 built stands in `signoff/pending`.
 
 | figure | limit | result | bench | netlist |
 |---|---|---|---|---|
-| Stage-1 residue error at 45 ns | <= 0.4 mV | 0.033 to 0.192 mV over five corners | settle | extracted |
-| OTA phase margin, stage-1 loop (resistor switches) | >= 55 deg | 77.4 to 84.0 deg over five corners | loop | OTA and CMFB extracted |
-| CMFB phase margin | >= 45 deg | 72.2 to 76.3 deg over five corners | loop | OTA and CMFB extracted |
-| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 2.6 to 24.6 mV over 100 runs, worst at slow_hot | thresholds | schematic |
+| Stage-1 residue error at 45 ns | <= 0.4 mV | 0.036 to 0.207 mV over five corners | settle | extracted |
+| OTA phase margin, stages 1, 2 and 4 on their own cells | >= 55 deg | 57.9 to 71.6 deg over five corners | loop | extracted |
+| CMFB phase margin, stages 1, 2 and 4 | >= 45 deg | 58.4 to 72.8 deg over five corners | loop | extracted |
+| Sub-ADC threshold error, 20 mismatch samples | <= 40 mV | 0.4 to 33.6 mV over 100 runs, worst at typical | thresholds | extracted |
 | Bias start-up | <= 250 ns | 76.5 to 96.8 ns over five corners | bias | schematic |
-| Wake-up code error | <= 1 LSB | 0 to 0.25 LSB at typical, slow_hot, fast_cold and fast_hot; no operating point at slow_cold | wake | extracted |
-| Wake-up time (stretch) | <= 0.5 us | 0.33 to 0.43 us at the same four corners | wake | extracted |
-| Analog power-down current, fast_hot | (10 uA with the logic) | 9.2 uA (1 ms), 10.6 uA (2 us) | wake | extracted |
-| SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 60.95 dB (SFDR 68.97 dB) | tran64 | extracted |
-| Power at 10 MS/s, typical | <= 6 mW | 1.84 mW (1.48 to 2.60 mW at slow_hot and the fast corners) | convert | extracted |
-| Largest code error of a 16-sample conversion | <= 2 LSB | 0.57 to 0.76 LSB at four corners; no operating point at slow_cold | convert | extracted |
+| Wake-up code error | <= 1 LSB | 0 to 0.25 LSB over five corners | wake | extracted |
+| Wake-up time (stretch) | <= 0.5 us | 0.33 to 0.43 us over five corners | wake | extracted |
+| Analog power-down current, fast_hot | (10 uA with the logic) | 8.5 uA (1 ms), 9.8 uA (2 us) | wake | extracted |
+| SNDR of a 64-sample transistor-level conversion, 4.84 MHz, -0.5 dBFS, typical | >= 57 dB | 59.43 dB (SFDR 65.5 dB) | tran64 | extracted |
+| Power at 10 MS/s, typical | <= 6 mW | 1.87 mW (1.44 to 2.64 mW at the other corners) | convert | extracted |
+| Largest code error of a 16-sample conversion | <= 2 LSB | 0.35 to 0.66 LSB over five corners | convert | extracted |
 
-Each 32-period wake run took 1114 to 1287 CPU-seconds in this run (5.8 to 6.7 CPU-minutes a simulated
-microsecond) against 894 to 970 from the schematic cells, and the 29-period convert run at typical
-1064 CPU-seconds (design notes). The power-down current at fast_hot
-is over the analog budget, and at slow_cold the whole converter's operating point fails, so convert
-and wake give no value there; both are listed in `signoff/pending`.
+The whole CI run took 69 minutes on 8 cores (4140 s for `make check`, 31600 CPU-seconds). Each
+32-period wake run took 965 to 1084 CPU-seconds, each 29-period convert run 876 to 920, and the four
+tran64 segments 3254 together (5.0 CPU-minutes a simulated microsecond). The analog power-down current
+at fast_hot is over the analog budget, because of subthreshold leakage in the phase drivers and the
+OTA output stages (design notes), and it stands in `signoff/pending`.
 
 ![tran64 spectrum](doc/tran64_spectrum.png)
 
-The spectrum above is from the tran64 run of an earlier CI run at typical, with every block from its
-schematic (61.1 dB); `make tran64` redraws it.
+The spectrum above is from the tran64 run of the same CI run (typical, extracted drawn cells,
+59.43 dB); `make tran64` redraws it.
 
 ## Use
 
