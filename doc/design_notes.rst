@@ -718,15 +718,16 @@ retry from a start-up transient.
 
 What failed:
 
-- **The stage-1 loop deck had no operating point at the two slow crossings.** At
-  slow_cold_fast_passives the transient fallback left the stage dead (loop gain -187 dB at 1 kHz), and
-  at slow_cold_high it ran past the bench's 30 minutes. Operating-point decks at slow_cold showed the
-  same failure with the bias block replaced by ideal currents, with the load stage replaced by
-  capacitors, with the schematic MDAC and with the summing nodes fixed through resistors, so it is
-  not one block. The loop bench now retries such a deck after a start-up transient from power-down,
-  seeded with the bias block's final state; it was not run again at the crossed corners.
+- **The stage-1 loop deck had no operating point at the two slow crossings** in the first run, which
+  used gmin stepping at the corner's temperature. With the loop bench of the converter configuration
+  (operating point found at 85 C and followed down in temperature) the crossings were run again on
+  commit 75c2e5c, extracted drawn cells: stages 1, 2 and 4 gave 73.3, 66.2 and 63.6 degrees at
+  slow_cold_high, 66.4, 60.1 and 57.8 at fast_hot_low and 69.8, 62.6 and 60.2 at
+  fast_hot_slow_passives (common mode 59.0 degrees or more). At slow_cold_fast_passives stage 1 gave
+  68.2 degrees, but the temperature sweep of the stage-2 deck was stopped at the bench's 300 s, so
+  stage 2 has no figure there. It is listed in ``signoff/pending``.
 - **The settle deck's operating point failed at slow_cold_high** even with PD high and the 1 Tohm
-  shunt that carries it at slow_cold. It is listed here and not mended.
+  shunt that carries it at slow_cold. It is not mended and is listed in ``signoff/pending``.
 - **The OTA's gain with the outputs 0.4 V from the common mode is 50.3 to 50.4 dB at the fast, hot
   crossings**, against the 52 dB that the gain budget takes at the slow corners. The curvature it
   causes is calibrated with the stage gain only to first order, so the model will carry it.
