@@ -46,7 +46,6 @@ tran64: rtl
 mismatch: rtl layout
 	signoff sim benches/mismatch.toml weights --corner typical --samples 5 --out build/mismatch
 
-
 # each block's shortest bench once at the crossed corners
 CROSSED := slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives
 crossed: rtl layout
