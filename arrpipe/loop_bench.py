@@ -205,17 +205,7 @@ def deck(corner, stage, choke=CHOKE, levels=None):
 .include {corner.netlist}
 {parents}
 .option num_threads=1 {options}
-
-* SUPPLY AND REFERENCES
-vsupply vdd_source 0 {corner.vdd}
-rsupply vdd_source vdd 0.2
-vvrefp vrefp_source 0 0.97
-rvrefp vrefp_source vrefp 5
-vvrefn vrefn_source 0 0.17
-rvrefn vrefn_source vrefn 5
-vvcm vcm_source 0 0.57
-rvcm vcm_source vcm 20
-
+{bench.supplies(corner.vdd)}
 * PHASES HELD
 * The stage amplifies with a zero decision (dh low, dl high), and its load samples.
 vhigh high 0 {corner.vdd}
