@@ -180,8 +180,7 @@ Converter runs
   shunt to 1e-5. The same deck on the trapezoidal rule gave a gain of 1.9826 against 1.9941, and the
   stage-1 deck on it stopped with "timestep too small" at 5.7 ns, so the stage decks stay on gear.
   These were the stage decks of a convert run alone on the files of commit 3582dc9 (extracted drawn
-  cells), run
-  by hand with one option changed at a time.
+  cells), run by hand with one option changed at a time.
 - **Every converter bench repeated the same stage runs.** tran64, convert and wake each ran the
   three stage decks at their corner, eleven sets of about 550 CPU-seconds in a CI run. The decks are
   identical apart from the paths of the models and cells, so a bench now keys each stage deck by
